@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan of demandrail-sram was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by reading, with no simulation, and reported only faults that they could show. A second review of the plan added cases C1 to C3. Each case below is kept with the fix taken and the test or run that covers it. "Not run yet" names the row of ``signoff/pending`` that stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - R1
+     - Power-up with VRET alone, or VDD before VMAX. Unpowered gate drivers leave every VCS and VWL switch on, VDD feeds the VMAX rail and p+ nodes forward-bias n-wells tied to an absent VMAX.
+     - fails in a chip
+     - Every VMAX-domain n-well sits on VHI, the highest present rail, from a max selector in dr_vsel. The switch gate drivers run on VHI and are held off while VMAX or VDD is absent. VWL is pulled low while VDD is absent, so no wordline can rise.
+     - Row startup (bench startup), which counts wordline rises, pin currents above 8 uA in each partial supply state, reverse-biased wells and a wrong first read, in both orders of VDD and VMAX.
+   * - R2
+     - Wake-up at ss_cold with one WAKE cycle. RDY rose only after the edge that ends WAKE, so the first read came a cycle late and could miss 50 ns. A held Q could hide a read that never happened.
+     - blocks a row
+     - RDY rises at the CLK fall inside the last WAKE cycle. The wake bench counts from the CLK rise that samples RET_REQ low and reads the inverse of its last word before retention.
+     - Row wakeup (bench wake). The controller's own testbench checks the time at which RDY rises.
+   * - R3
+     - Retention at ff_hot with the controller's clock running. The macro's flip-flops would draw 7 to 23 uA from VDD.
+     - blocks a row
+     - A latch clock gate in dr_replica makes GCLK from CLK and ENA, so GCLK stops in retention. The iret bench runs CLK at 50 MHz.
+     - Row retention_current (bench iret).
+   * - R4
+     - A floating replica bitline drifts between the rails in retention, draws current in the detector and can fire SAE. The drift takes microseconds.
+     - fails in a chip
+     - The replica bitline keeps its own precharge in retention. The iret figure is printed only once VCS and the bitlines move less than 1 mV/us.
+     - Row retention_current (bench iret and its measurement's tests).
+   * - R5
+     - Benches that pass while the circuit fails: iret without a read-back, power on failing reads, march errors that skip an unread word.
+     - wrong measurement
+     - iret and power print their figures only when every read is right. March errors are 512 less the bits read right, so a word never read counts 16.
+     - Rows retention_current, active_power and function, and tests/test_macro.py.
+   * - R6
+     - A read at VDD 0.8 V, ss_cold and sf_cold, of a cell whose access device is 3 sigma weak, gives too small a split for the amplifier's offset.
+     - fails in a chip
+     - Access device 0.3 um wide, pull-down widened to 0.6 um, k = 2 replica cells, and the split at SAE printed under mismatch.
+     - Row read_mismatch (bench readmm, 40 samples at tt, ss_cold and sf_cold).
+   * - R7
+     - Level-sensitive input latches reopen at CLK fall while a write wordline is still high, so the next word's data and address leak into the write.
+     - blocks a row
+     - A, WE and D are captured by rising-edge flip-flops on GCLK and held until the next rise.
+     - Rows function_typical and function. The march writes opposite data word after word and reads word 0 right after the last write.
+   * - R8
+     - CI time. About 3,000 PSP devices put one march at 10 to 28 minutes, and the first CPU table left out faults, the drawn column and the builds.
+     - misses the CI target
+     - The march was timed first (doc/design_notes.md), decks set an explicit tmax and save only the nodes they measure, and XSPICE's cut of trtol is undone.
+     - CI's wall time, recorded in README.md.
+   * - R9
+     - The retention budget put too little on the periphery, so a fallback aimed at the cells would miss the larger part.
+     - minor
+     - Budget lines of 3.0 uA cells, 0.5 uA switches, 2.5 uA periphery and 0.5 uA clock gate.
+     - Row retention_current.
+   * - R10
+     - The WR and RET level shifters were not required to flip at sf_cold, VDD 0.8 V and VMAX 1.26 V.
+     - minor
+     - Every level shifter, in dr_vsel and dr_rowdec, is sized to flip at sf_cold.
+     - Row function at sf_cold, and the selector's own bench at sf_cold.
+   * - C1
+     - A decoder that ignores A1, A2 or A3 passes a write-all, read-all checkerboard, because two merged words hold equal data.
+     - wrong measurement
+     - The march reads each word and writes its inverse before moving to the next, then reads every word. A merged pair then reads the other word's inverse. Still 64 accesses.
+     - Rows function_typical and function (bench march).
+   * - C2
+     - With VDD up and VMAX absent, a released reset lets the controller raise RDY, and writes are lost.
+     - fails in a chip
+     - dr_vsel gives a VMAX-present flag, VMAXOK, at the VDD level. The controller holds RESET until it has seen the flag through a two-flop synchroniser.
+     - Row startup (order VDD before VMAX releases reset before VMAX rises, and RDY high with a rail absent counts a fault). The controller's testbench checks the hold.
+   * - C3
+     - A model whose tables hold one point per process gives no slope against VDD and temperature, and could report under 3 ns at 0.8 V and -40 C.
+     - fails in a chip
+     - The model bench must run its blocks over a grid of VDD and temperature for each process, and also be compared with the whole-macro access at ss_cold, 0.8 V.
+     - Not run yet: the model is not built (signoff/pending, model).

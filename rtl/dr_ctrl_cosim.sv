@@ -1,0 +1,49 @@
+// dr_ctrl_cosim: controller top for ngspice d_cosim
+
+`timescale 1ns/1ps
+
+module dr_ctrl_cosim #(
+    parameter int WAKE_CYCLES = 1
+) (
+    input  logic CLK,
+    input  logic RST_N,
+    input  logic CE,
+    input  logic WE,
+    input  logic RET_REQ,
+    input  logic VMAX_OK,
+    output logic ENA,
+    output logic WR,
+    output logic RET,
+    output logic RDY
+);
+
+    logic [5:0] pins;
+    logic [5:0] levels = '0;
+
+    // hold each input while its bridge reports X
+    // An analog edge passes through X between the bridge's two thresholds,
+    // and 0-X-1 is two rising edges to a flip-flop, so every flop would
+    // clock twice. Holding the last level turns the band into hysteresis.
+    assign pins = {CLK, RST_N, CE, WE, RET_REQ, VMAX_OK};
+
+    always @(pins) begin
+        for (int i = 0; i < 6; i++) begin
+            if (pins[i] === 1'b0 || pins[i] === 1'b1)
+                levels[i] = pins[i];
+        end
+    end
+
+    dr_ctrl #(.WAKE_CYCLES(WAKE_CYCLES)) core (
+        .CLK    (levels[5]),
+        .RST_N  (levels[4]),
+        .CE     (levels[3]),
+        .WE     (levels[2]),
+        .RET_REQ(levels[1]),
+        .VMAX_OK(levels[0]),
+        .ENA,
+        .WR,
+        .RET,
+        .RDY
+    );
+
+endmodule

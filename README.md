@@ -1,0 +1,103 @@
+# demandrail-sram
+
+demandrail-sram is a 16-word by 16-bit 6T SRAM hard macro on IHP SG13G2 lv devices, for the descriptor and flow-state tables of a network-switch chip whose logic rail VDD scales from 0.8 to 1.1 V. A word is one full row, so there is no column multiplexer and a write never half-selects a cell.
+
+The macro follows the voltage-control scheme of Morita et al., "A 0.3-V Operating, Vth-Variation-Tolerant SRAM under DVS Environment for Memory-Rich SoC in 90-nm Technology Era and Beyond" (Sections 2.1 to 2.4). A selector of pMOS switches moves each column's cell supply VCS between three rails, and a second pair moves the wordline-driver rail VWL:
+
+| Mode | VCS | Selected wordline | Bitlines |
+|---|---|---|---|
+| Read and idle | VMAX | VDD | precharged to VDD, sensed by a StrongARM latch |
+| Write | VDD | VMAX | driven to 0 and VDD |
+| Retention | VRET | all low | floating; the replica bitline stays precharged |
+
+A read therefore sees a cell at the higher rail with a weaker access device, and a write sees a weaker cell with a stronger access device.
+
+```
+             A[3:0]  CLK                                 VMAX VDD VRET
+               |      |                                     |   |   |
+   +-----------v------v-----+  WL[15:0] (0..VWL)   +--------v---v---v--------+
+   | dr_rowdec              |=====================>| 16 x dr_column          |
+   | address flip-flops,    |  RWL                 |  16 x dr_bitcell        |
+   | predecode, 17 level    |------+               |  dr_vslice (VCS)        |
+   | shifters and drivers   |      |               |  dr_colio, dr_sense     |
+   +-----------^------------+      v               +--------^---------+------+
+               | WLEN, GCLK   +----------------+ SAE PCH_B WEN|        | Q[15:0]
+               +--------------| dr_replica     |--------------+  D[15:0]
+   CE WE RET_REQ +---------+  | clock gate,    |
+   ------------->| dr_ctrl |--+ replica column |
+   RDY <---------| (RTL)   |  +----------------+
+   VMAXOK ------>|         |--- WR, RET ---> dr_vsel (VHI, shifters, gate drivers, VWL pair)
+                 +---------+                   --> SMAX_B SVDD_B SRET_B, VWL, VNW, VMAXOK
+```
+
+## Results
+
+RESULTS_TABLE
+
+## What you need
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off; only its last line SIGNOFF PASS means signed off |
+| ngspice 45 with OSDI and XSPICE d_cosim | every bench |
+| Icarus Verilog 13 (`iverilog`, `vvp`, and ngspice's ivlng.so) | the controller in the benches and its testbench |
+| the IHP SG13G2 kit under `$PDK_ROOT` | models and standard cells |
+| Python 3 with NumPy and pytest | measurements and their tests |
+
+## Using it
+
+| Command | What it does |
+|---|---|
+| `make typical` | builds the controller, then writes and reads the checkerboard and its inverse at VDD 1.1 V, 27 C, printing the errors, then the access time there |
+| `make test` | the controller's Icarus testbench and the measurement tests |
+| `make corners` | `signoff run` over every configuration in `signoff/` |
+| `make column` | not built yet: the drawn column; exits non-zero |
+| `make model` | not built yet: the timed SystemVerilog model; exits non-zero |
+| `make flow` | not built yet: the controller through the OpenROAD flow; exits non-zero |
+
+`make typical` and `make test` need no other set-up. A whole-macro bench takes minutes: the march about MARCH_MINUTES minutes at typical.
+
+## Ports
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| CLK | in | VDD | clock; every access is sampled at its rise |
+| ENA | in | VDD | access enable from the controller (CE and RDY), latched while CLK is low |
+| WE | in | VDD | write when high, sampled at CLK rise |
+| WR | in | VDD | write phase from the controller, high from CLK rise to CLK fall of a write |
+| RET | in | VDD | retention from the controller |
+| A0 to A3 | in | VDD | word address, sampled at CLK rise |
+| D0 to D15 | in | VDD | write data, sampled at CLK rise |
+| Q0 to Q15 | out | VDD | read data, held until the next read; drives 20 fF |
+| VMAXOK | out | VDD | VMAX present and the selector live; the controller holds RESET until it is high |
+| VDD | supply | 0.8 to 1.1 V | periphery, VCS in writes, wordlines in reads |
+| VMAX | supply | 1.14 to 1.26 V | VCS in reads, wordlines in writes, switch gates |
+| VRET | supply | 0.665 to 0.735 V | VCS in retention; always on |
+| VSS | supply | 0 | |
+
+The controller `rtl/dr_ctrl.sv` runs on the chip's logic supply and turns CE, WE and RET_REQ into ENA, WR and RET:
+
+| Controller pin | Direction | Function |
+|---|---|---|
+| CLK, RST_N | in | clock and asynchronous active-low reset |
+| CE, WE | in | access request and write |
+| RET_REQ | in | retention request, taken only in a cycle with CE low |
+| VMAX_OK | in | the macro's VMAXOK, synchronised by two flip-flops |
+| ENA, WR, RET | out | to the macro |
+| RDY | out | high once the array is ready; rises at the CLK fall inside the last WAKE cycle |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit a block; `dr_column.sp` and `dr_macro.sp` are generated by `scripts/write_netlists.py` |
+| `rtl/` | the controller and its d_cosim top |
+| `benches/` | plain ngspice decks; `benches/stimulus/` is generated by `scripts/write_stimulus.py` from `measure/patterns.py` |
+| `measure/` | measurements run after each bench |
+| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `tests/` | measurement tests and the controller's testbench |
+| `doc/` | design review and design notes |
+
+## Continuous integration
+
+`.ci/run` installs what it needs, builds the controller and checks the generated netlists against their generators, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs `make test`. CI_TIME

@@ -1,0 +1,23 @@
+# Design notes
+
+Each note is a failure met while building the macro, with its cause and the fix taken. Figures are schematic figures from the run named beside them.
+
+## Benches and simulator
+
+**Kit buffers wired backwards.** The first column bench held CLK at 0.66 V and never read. The kit's sg13g2_buf and sg13g2_inv cells put the output pin first (`X A VDD VSS`), and the bench drove the output. Fix: every bench instance names the output first.
+
+**No operating point at ss_cold.** The column bench at ss_cold, -40 C, failed gmin and source stepping and then the transient start, so the cell's initial value was lost and the stored 0 read as 1. Floating nodes between off devices are nearly open at -40 C. Fix: `rshunt=1e12` in the sign-off options, a 1 pA per volt leak from every node to ground, far below any current the benches measure (about 10 nA across the whole macro at 1.1 V).
+
+**Input bridge clocked every flip-flop twice.** Between its two thresholds the adc_bridge reports X, and 0 to X to 1 is two rising edges to an Icarus flip-flop. RDY rose a cycle early and WR never pulsed, depending on the time step. Fix: the cosim top rtl/dr_ctrl_cosim.sv holds each input's last known level while the bridge reports X, which acts as input hysteresis.
+
+**Controller outputs 1 ns late.** d_cosim adds 1 ns to every output by default. Fix: `delay=10p` on the d_cosim model.
+
+**Controller bench windows too tight at 0.8 V.** From CLK through the bridges and the output buffer takes 300 to 440 ps at ss_cold, so samples 0.5 ns after an edge counted seven false failures. Fix: the controller bench samples 1.5 ns after each edge.
+
+**Time reversal in the Icarus shim.** ngspice cuts trtol to 1 for the whole circuit when XSPICE devices are present, which doubles the time steps of the whole-macro decks. Restoring trtol = 7 with `set xtrtol=7` made ngspice reject steps that Icarus had already taken, and the run stopped with "time reversal in Icarus Shim VPI". Fix: the decks keep trtol at 1 and pay for it in time.
+
+**Access measure read a chained comparison.** `a > b != c` in Python is `(a > b) and (b != c)`, so the access measure reported a bit leaving its value when it had not. Fix: parentheses, and a test in tests/test_macro.py where a bit never moves.
+
+## Simulation time
+
+One PSP device evaluation costs about 4.6 to 6 us on this machine, so one Newton iteration of the whole macro (3,005 devices in dr_macro, about 3,100 with the bench's cells) takes about 18 ms, and the operating point alone about 20 s. A 100-inverter chain with a wave always moving took 4 us per device evaluation at 10 time points per ns.
