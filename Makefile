@@ -16,11 +16,13 @@ build/rtl/dr_ctrl.vvp: rtl/dr_ctrl.sv rtl/dr_ctrl_cosim.sv
 
 # generated netlists and stimulus, checked against the committed copies
 netlists:
-	@mkdir -p build/generated/spice build/generated/stimulus
-	$(PYTHON) scripts/write_netlists.py build/generated/spice
+	@mkdir -p build/generated/spice build/generated/benches build/generated/stimulus
+	$(PYTHON) scripts/write_netlists.py build/generated/spice build/generated/benches
 	$(PYTHON) scripts/write_stimulus.py build/generated/stimulus
 	diff -q build/generated/spice/dr_column.sp spice/dr_column.sp
 	diff -q build/generated/spice/dr_macro.sp spice/dr_macro.sp
+	diff -q build/generated/benches/state.inc benches/state.inc
+	diff -q build/generated/benches/state_powerup.inc benches/state_powerup.inc
 	diff -r -q build/generated/stimulus benches/stimulus
 	@echo "netlists: committed copies match their generators"
 

@@ -3,6 +3,7 @@
 .include ../spice/dr_vsel.sp
 .include ../spice/dr_vslice.sp
 
+* run 1 raises VDD before VMAX and removes VMAX last; run 2 swaps the two
 .param tvdd=2u tvmax=5u tvddoff=20u tvmaxoff=11u ramp=1u edge=50p
 
 * supplies
@@ -36,10 +37,13 @@ CWIRERET sret_b 0 30f
 * wordline rail: 17 shifters and drivers (estimated), and one driver with its 28 fF wordline
 CVWL vwl 0 60f
 VWLIN wlin 0 pwl(0 {vmax} 8.002u {vmax} {8.002u+edge} 0 8.28u 0 {8.28u+edge} {vmax} 8.4u {vmax} {8.4u+edge} 0 8.45u 0 {8.45u+edge} {vmax})
+* its input stands in for the row decoder's shifter output at the VWL level
 XDRIVER wl wlin vwl 0 sg13g2_inv_2
 CWL wl 0 28f
 
-* 17 slices, each with 40 fF of cells (16-cell charge run) and 5 fF of estimated wire
+* 17 slices, each with 40 fF of cells and 5 fF of estimated wire
+* 40 fF is the charge 16 dr_bitcell draw on a VDD to VMAX step of VCS
+* (schematic, tt, ss_cold, sf_cold and ff_hot alike).
 XSL0 vcs0 vmax vdd vret vnw smax_b svdd_b sret_b dr_vslice
 XSL1 vcs1 vmax vdd vret vnw smax_b svdd_b sret_b dr_vslice
 XSL2 vcs2 vmax vdd vret vnw smax_b svdd_b sret_b dr_vslice
@@ -86,7 +90,7 @@ let vretlevel = vecmax(v(vret))
 let half = vddlevel / 2
 let offlevel = vmaxlevel - 0.3
 
-* two switches on together: both gates below VMAX - 0.3 V, stricter than VMAX - |Vtp| at every corner
+* two switches on together, counting a switch as on once its gate is 0.3 V below VMAX
 let offline = v(vmax) - 0.3
 let onmax = v(smax_b) lt offline
 let onvdd = v(svdd_b) lt offline

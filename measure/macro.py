@@ -213,42 +213,47 @@ def power(folder, supply):
 PIN_CURRENT_LIMIT_A = 8e-6
 WORDLINE_LIMIT_V = 0.3
 WELL_LIMIT_V = 0.3
-STARTUP_ORDERS = {0: "VMAX before VDD", 1: "VDD before VMAX"}
+# partial supply states of the startup bench, in the order it holds them
+STARTUP_STATES = {"alone": "VRET alone", "partial": "VRET and VMAX", "again": "VRET alone after power-down",
+                  "swapped": "VRET and VDD, reset released"}
+STARTUP_VALUES = [f"{state}_{pin}" for state in STARTUP_STATES for pin in ("vdd", "vmax", "vret")] + [
+    "wlhigh", "wellmin", "rdyhigh"]
 
 
-def startup_faults(values, read_errors_found, supply):
-    """Each power-up hazard that one order of the supplies showed."""
+def startup_faults(values, wrong_bits, supply):
+    """Each power-up hazard that the startup bench showed."""
     faults = []
-    for state in ("alone", "partial"):
+    for state, words in STARTUP_STATES.items():
         for pin in ("vdd", "vmax", "vret"):
             current = abs(values[f"{state}_{pin}"])
             if current > PIN_CURRENT_LIMIT_A:
-                faults.append(f"{pin.upper()} draws {current * 1e6:.2f} uA in the {state} state")
+                faults.append(f"{pin.upper()} draws {current * 1e6:.2f} uA with {words}")
     if values["wlhigh"] > WORDLINE_LIMIT_V:
-        faults.append(f"a wordline reached {values['wlhigh']:.3f} V before the first access")
+        faults.append(f"a wordline reached {values['wlhigh']:.3f} V before a first access")
     if values["wellmin"] < -WELL_LIMIT_V:
         faults.append(f"the n-well sat {-values['wellmin']:.3f} V below a p+ rail")
     if values["rdyhigh"] > supply / 2:
         faults.append("RDY rose while a supply was absent")
-    if read_errors_found:
-        faults.append(f"the first read had {read_errors_found} wrong bits")
+    for cycle, bits in wrong_bits:
+        faults.append(f"the read at {patterns.rise_ns(cycle):g} ns had {bits} wrong bits")
     return faults
 
 
 def startup(folder, supply):
     pattern = patterns.startup()
-    total = 0
-    for order, words in STARTUP_ORDERS.items():
-        values = scalars(folder / f"startup_{order}.txt", [
-            "alone_vdd", "alone_vmax", "alone_vret", "partial_vdd", "partial_vmax", "partial_vret",
-            "wlhigh", "wellmin", "rdyhigh"])
-        errors, _ = read_errors(q_waves(folder, f"startup_{order}"), pattern, supply)
-        faults = startup_faults(values, errors, supply)
-        print(f"startup, {words}: {len(faults)} faults")
-        for fault in faults:
-            print(f"startup:   {fault}")
-        total += len(faults)
-    return {"faults": total}
+    values = scalars(folder / "startup.txt", STARTUP_VALUES)
+    waves = q_waves(folder, "startup")
+    wrong = []
+    for cycle, expect in pattern.reads():
+        single = patterns.Pattern("read", [patterns.Cycle()] * cycle + [pattern.cycles[cycle]])
+        errors, _ = read_errors(waves, single, supply)
+        if errors:
+            wrong.append((cycle, errors))
+    faults = startup_faults(values, wrong, supply)
+    print(f"startup: {len(faults)} faults")
+    for fault in faults:
+        print(f"startup:   {fault}")
+    return {"faults": len(faults)}
 
 
 BENCHES = {"march": march, "access": access, "wake": wake, "iret": iret, "power": power, "startup": startup}

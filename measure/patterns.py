@@ -153,14 +153,19 @@ def power(pairs=8):
     return pattern
 
 
-def startup(first_access=34):
-    """One write and its read once both power-up orders have settled; the deck drives RST_N."""
+def startup():
+    """A write and its read after each power-up order; the deck drives RST_N and the supplies.
+
+    The first order (VMAX before VDD) has its access at cycle 34, the second
+    (VDD before VMAX) powers up from cycle 50 and has its access at cycle 68.
+    """
     pattern = Pattern("startup", own_inputs=("rst_n",))
-    pattern.add(idle(), first_access)
-    pattern.mark("first_access")
-    pattern.add(write(5, ACCESS_WORD))
-    pattern.add(read(5, ACCESS_WORD))
-    pattern.add(idle())
+    for first_access, mark in ((34, "first_access"), (68, "second_access")):
+        pattern.add(idle(), first_access - len(pattern.cycles))
+        pattern.mark(mark)
+        pattern.add(write(5, ACCESS_WORD if mark == "first_access" else inverse(ACCESS_WORD)))
+        pattern.add(read(5, ACCESS_WORD if mark == "first_access" else inverse(ACCESS_WORD)))
+        pattern.add(idle(), 2)
     return pattern
 
 

@@ -1,6 +1,6 @@
 // dr_ctrl: macro mode controller
 
-`timescale 1ns/1ps
+`timescale 1ns/100ps
 
 module dr_ctrl #(
     parameter int WAKE_CYCLES = 1

@@ -1,6 +1,10 @@
 // dr_ctrl_cosim: controller top for ngspice d_cosim
 
-`timescale 1ns/1ps
+// The shim steps Icarus in units of the finest precision, and reports a
+// time reversal once ngspice retreats further than one unit after a
+// rejected step. 100 ps absorbs those retreats and stays well inside a
+// bridge delay.
+`timescale 1ns/100ps
 
 module dr_ctrl_cosim #(
     parameter int WAKE_CYCLES = 1

@@ -92,10 +92,39 @@ def macro():
     return "\n".join(lines)
 
 
+def state(powerup):
+    """Initial values of every bistable node of the bench instance XMACRO.
+
+    A symmetric latch has a metastable operating point, and source stepping
+    finds it: 256 cells then resolve at once and stall the time step. At power-up
+    the supplies start at 0 and a 10 mV tilt stands in for the cells' mismatch.
+    """
+    low, high, cell = ("0", "0.01", "0.01") if powerup else ("0", "{vdd}", "{vmax}")
+    nodes = []
+    for bit in range(BITS):
+        column = f"xmacro.xcol{bit}"
+        for row in range(ROWS):
+            nodes += [(f"{column}.xcell{row}.q", low), (f"{column}.xcell{row}.qb", cell)]
+        nodes += [(f"{column}.xio.xdata.m", low), (f"{column}.xio.xdata.s", high)]
+        nodes += [(f"{column}.xsense.qi", low), (f"{column}.xsense.qn", high)]
+    for address in range(4):
+        nodes += [(f"xmacro.xrows.xa{address}.m", low), (f"xmacro.xrows.xa{address}.s", high)]
+    for row in [str(row) for row in range(ROWS)] + ["r"]:
+        nodes += [(f"xmacro.xrows.xrow{row}.x", high), (f"xmacro.xrows.xrow{row}.y", low)]
+    nodes += [("xmacro.xtiming.xcmd.m", low), ("xmacro.xtiming.xcmd.s", high)]
+    nodes += [("xmacro.xtiming.stop", low), ("xmacro.xtiming.stopn", high), ("xmacro.xtiming.el", low)]
+    title = "power-up tilt" if powerup else "defined state"
+    lines = [f"* initial state of the macro: {title}", HEADER.strip(), ""]
+    lines += [f".ic v({node})={value}" for node, value in nodes]
+    return "\n".join(lines) + "\n"
+
+
 def main():
     folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "spice")
-    for name, text in (("dr_column.sp", column()), ("dr_macro.sp", macro())):
-        path = folder / name
+    benches = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else "benches")
+    outputs = ((folder / "dr_column.sp", column()), (folder / "dr_macro.sp", macro()),
+               (benches / "state.inc", state(False)), (benches / "state_powerup.inc", state(True)))
+    for path, text in outputs:
         path.write_text(text)
         print(f"wrote {path}")
 

@@ -13,15 +13,16 @@ XMHIRET1 HIRET VDD VRET VNW sg13_lv_pmos w=1u l=0.13u
 XMHIRET2 VNW VMAX HIRET VNW sg13_lv_pmos w=1u l=0.13u
 
 * compare VMAX with the well rail
-* VMAX takes the well only when it is within about 0.1 V of the rail it
-* replaces, so the well never falls below VDD or VRET while VMAX ramps up.
+* VMAX takes the well only once it is near the rail it replaces, so the
+* well never falls below VDD or VRET while VMAX ramps up.
 * The bias stops once VMAX is up, so no current flows in any settled state.
 * reference diode, matched to the comparing device
 XMREF REF REF VNW VNW sg13_lv_pmos w=0.3u l=0.13u
-* long sinks: a few uA during a VMAX ramp only
+* long sinks: bias flows only while VMAX ramps
 XMREFSINK REF UP_B REFMID VSS sg13_lv_nmos w=0.15u l=2u
 XMREFGATE REFMID VMAX VSS VSS sg13_lv_nmos w=0.15u l=2u
-* eight times the diode, so it trips about 0.1 V below the well rail
+* eight times the diode: trips 75 to 190 mV below the well rail
+* (vsel bench, all five corners, schematic)
 XMCOMPARE UP REF VMAX VNW sg13_lv_pmos w=2.4u l=0.13u
 XMUPSINK UP UP_B VSS VSS sg13_lv_nmos w=0.15u l=2u
 * minimum keeper holds UP once the bias is off
@@ -61,7 +62,7 @@ XMOKP VMAXOK LIVE_B VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XMOKN VMAXOK LIVE_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * input complements
-* sized to switch the 3 um shifter gates in about 0.1 ns at ss_cold
+* sized for the 3 um shifter gates they drive
 XMWRP WR_B WR VDD VDD sg13_lv_pmos w=2u l=0.13u
 XMWRN WR_B WR VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMRETP RET_B RET VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -89,14 +90,15 @@ XMHN2 HOLD RET_B VSS VSS sg13_lv_nmos w=3u l=0.13u
 
 * driver footer
 * Each gate line below is a NAND of its mode and the other lines, so it
-* falls only once they are high. The narrow feedback pMOS against the 4 um
-* stack put that threshold near VNW - |Vtp|, which is the break-before-make.
-* LIVE low opens the footer and the hold pMOS keep every line at VNW.
+* falls only once they are high. The feedback pMOS are strong against the
+* four-high stack, which puts that threshold near VNW - |Vtp| and makes the
+* break-before-make. LIVE low turns the footer off and the hold pMOS keep
+* every line at VNW.
 * 8 um: shared by every stack, so it adds little to the fall
 XMFOOT FOOT LIVE VSS VSS sg13_lv_nmos w=8u l=0.13u
 
 * read switch gate
-* 4 um pull-ups turn 17 read switches and 30 fF of wire off in 0.25 ns at ss_cold
+* 4 um pull-ups: 17 read switches and 30 fF of wire must turn off first
 XMMAXP1 SMAX_B WRITE_B VNW VNW sg13_lv_pmos w=4u l=0.13u
 XMMAXP2 SMAX_B HOLD_B VNW VNW sg13_lv_pmos w=4u l=0.13u
 * feedback pMOS set the break-before-make threshold
@@ -148,7 +150,8 @@ XMHOLDRET SRET_B LIVE VNW VNW sg13_lv_pmos w=0.3u l=0.13u
 XMHOLDWL WVDD_B LIVE VNW VNW sg13_lv_pmos w=0.3u l=0.13u
 
 * wordline rail
-* 3 um: VWL to VMAX in 0.4 ns after its gate edge at ss_cold, with a wordline rising
+* 3 um: VWL within 20 mV of VMAX 0.26 ns after its gate edge
+* (vsel bench, ss_cold, schematic)
 XMWLMAX VWL SVDD_B VMAX VNW sg13_lv_pmos w=3u l=0.13u
 * 6 um: holds VWL near VDD while a read wordline charges from it
 XMWLVDD VWL WVDD_B VDD VNW sg13_lv_pmos w=6u l=0.13u

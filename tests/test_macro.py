@@ -183,17 +183,15 @@ def test_main_needs_a_known_bench_and_supply(tmp_path, monkeypatch, capsys):
 
 
 def startup_values(**change):
-    values = {"alone_vdd": 0.0, "alone_vmax": 1e-9, "alone_vret": -2e-9, "partial_vdd": -1e-6,
-              "partial_vmax": -1e-6, "partial_vret": 1e-9, "wlhigh": 0.01, "wellmin": -0.05, "rdyhigh": 0.0}
+    values = {name: 0.0 for name in macro.STARTUP_VALUES}
+    values.update({"again_vret": -2e-9, "swapped_vdd": -1e-6, "wlhigh": 0.01, "wellmin": -0.05})
     values.update(change)
     return "\n".join(f"{name} = {value:e}" for name, value in values.items()) + "\n"
 
 
-def write_startup(folder, first=None, second=None, flip=None):
-    pattern = patterns.startup()
-    for order, text in ((0, first or startup_values()), (1, second or startup_values())):
-        (folder / f"startup_{order}.txt").write_text(text)
-        write(folder, f"startup_{order}", synthetic(pattern, flip=flip if order == 1 else None))
+def write_startup(folder, text=None, flip=None):
+    (folder / "startup.txt").write_text(text or startup_values())
+    write(folder, "startup", synthetic(patterns.startup(), flip=flip))
 
 
 def test_startup_clean(tmp_path):
@@ -203,19 +201,20 @@ def test_startup_clean(tmp_path):
 
 def test_startup_counts_each_hazard(tmp_path):
     # a sinking pin counts by magnitude; the well and wordline bounds are 0.3 V
-    first = startup_values(partial_vmax=9e-6, alone_vret=-8.5e-6, wlhigh=0.31)
-    second = startup_values(wellmin=-0.31, rdyhigh=SUPPLY)
-    write_startup(tmp_path, first, second, flip={0: 1})
-    assert macro.startup(tmp_path, SUPPLY) == {"faults": 6}
+    text = startup_values(partial_vmax=9e-6, again_vret=-8.5e-6, wlhigh=0.31, wellmin=-0.31, rdyhigh=SUPPLY)
+    write_startup(tmp_path, text, flip={0: 1, 1: 0x8001})
+    assert macro.startup(tmp_path, SUPPLY) == {"faults": 7}
 
 
 def test_startup_passes_just_inside_bounds(tmp_path):
-    write_startup(tmp_path, startup_values(partial_vdd=-7.9e-6, wlhigh=0.29, wellmin=-0.29))
+    write_startup(tmp_path, startup_values(swapped_vdd=-7.9e-6, wlhigh=0.29, wellmin=-0.29, rdyhigh=0.49 * SUPPLY))
     assert macro.startup(tmp_path, SUPPLY) == {"faults": 0}
 
 
-def test_startup_needs_both_orders(tmp_path):
-    write_startup(tmp_path)
-    (tmp_path / "startup_1.txt").unlink()
+def test_startup_needs_every_value(tmp_path):
+    write_startup(tmp_path, "\n".join(startup_values().splitlines()[1:]))
+    with pytest.raises(macro.MeasureError):
+        macro.startup(tmp_path, SUPPLY)
+    (tmp_path / "startup.txt").unlink()
     with pytest.raises(macro.MeasureError):
         macro.startup(tmp_path, SUPPLY)

@@ -14,7 +14,9 @@ Each note is a failure met while building the macro, with its cause and the fix 
 
 **Controller bench windows too tight at 0.8 V.** From CLK through the bridges and the output buffer takes 300 to 440 ps at ss_cold, so samples 0.5 ns after an edge counted seven false failures. Fix: the controller bench samples 1.5 ns after each edge.
 
-**Time reversal in the Icarus shim.** ngspice cuts trtol to 1 for the whole circuit when XSPICE devices are present, which doubles the time steps of the whole-macro decks. Restoring trtol = 7 with `set xtrtol=7` made ngspice reject steps that Icarus had already taken, and the run stopped with "time reversal in Icarus Shim VPI". Fix: the decks keep trtol at 1 and pay for it in time.
+**Time reversal in the Icarus shim.** After a rejected time step ngspice retreats a few picoseconds behind the time that Icarus has already reached, and the shim prints "time reversal in Icarus Shim VPI" once the retreat exceeds one unit of the Verilog precision, which was 1 ps. The message voids the run. It appeared in the access bench at VDD 0.8 V even with trtol at 1. Fix: the controller is compiled with a precision of 100 ps, which absorbs the retreats and is still far below a bridge delay. With that, the decks also undo XSPICE's cut of trtol from 7 to 1 (`set xtrtol=7`), which had doubled the time steps of every whole-macro deck.
+
+**Metastable array at the start.** The access bench at VDD 0.8 V stopped with "timestep too small" at 41 ns. The failed operating point had been finished by source stepping, which ramps every supply together and leaves each symmetric latch at its metastable point: all 256 cells sat at 0.48 V, drew crowbar current that pulled VCS down to 1.07 V, and resolved together when reset was released. Fix: benches/state.inc, generated with the netlists, gives every cell, flip-flop, output latch and level shifter of the macro a defined initial value. The startup bench, whose supplies start at 0, uses a 10 mV tilt in its place, as mismatch would.
 
 **Access measure read a chained comparison.** `a > b != c` in Python is `(a > b) and (b != c)`, so the access measure reported a bit leaving its value when it had not. Fix: parentheses, and a test in tests/test_macro.py where a bit never moves.
 
