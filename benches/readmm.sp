@@ -21,7 +21,8 @@ VSVDD svdd_b 0 {vmax}
 VSRET sret_b 0 {vmax}
 
 * clock and inputs through kit cells
-VCLK clk_src 0 pulse(0 {vdd} {tck/2} 100p 100p {tck/2-100p} {tck})
+* one rise at 2 ns, the read; Q is sampled 14 ns later
+VCLK clk_src 0 pulse(0 {vdd} 2n 100p 100p {tck/2-100p} {tck})
 XBCLK clk clk_src vdd 0 sg13g2_buf_4
 XBENA ena vdd vdd 0 sg13g2_buf_1
 XBWE we 0 vdd 0 sg13g2_buf_1
@@ -57,7 +58,7 @@ XCELL14 bl blb wl14 vcs vnw 0 dr_bitcell
 XWEAKL cellqb cellq bl wlweak vcs vnw 0 dr_halfcell
 XWEAKR cellq cellqb blb wlweak vcs vnw 0 dr_halfcell
 VWEAK wl15 wlweak 59m
-XIO bl blb d gclk pch_b wen vdd 0 dr_colio
+XIO bl blb d gclk pch_b wen ret vdd 0 dr_colio
 XSENSE bl blb sae q vdd 0 dr_sense
 XSLICE vcs vmax vdd vret vnw smax_b svdd_b sret_b dr_vslice
 * estimated wire loads, as dr_column
@@ -85,7 +86,7 @@ let worst = 10
 foreach value 1 0
   alterparam bit=$value
   reset
-  tran 20p 34n
+  tran 20p 17n
   meas tran supply find v(vdd) at=1n
   let half = 0.5*supply
   * a read that never fires SAE leaves the sentinels, a zero split
@@ -93,7 +94,7 @@ foreach value 1 0
   let splitb = 0
   meas tran split find v(bl) when v(sae)=$&half rise=1
   meas tran splitb find v(blb) when v(sae)=$&half rise=1
-  meas tran qread find v(q) at=33n
+  meas tran qread find v(q) at=16n
   if $value = 1
     let gap = split - splitb
   else

@@ -21,8 +21,6 @@ VRST rst_n_source 0 pwl(0 0 520n 0 520.1n {vdd} 760n {vdd} 760.1n 0 1080n 0 1080
 XBRST rst_n rst_n_source vdd_chip 0 sg13g2_buf_1
 
 .control
-* XSPICE would cut trtol to 1 for the whole circuit, doubling the steps
-set xtrtol=7
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) vdd#branch vmax#branch vret#branch v(vdd) v(vmax) v(vret) v(rdy) v(xmacro.vnw) v(xmacro.vwl) v(xmacro.xcol0.vcs) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15) v(xmacro.rwl)
 let tstop = stop_ns*1e-9
 tran 0.1n $&tstop 0 1n

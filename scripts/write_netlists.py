@@ -28,7 +28,7 @@ def column():
         ".include dr_sense.sp",
         ".include dr_vslice.sp",
         "",
-        f".subckt dr_column {wordlines} D Q GCLK PCH_B WEN SAE",
+        f".subckt dr_column {wordlines} D Q GCLK PCH_B WEN SAE RET",
         "+ VMAX VDD VRET VNW SMAX_B SVDD_B SRET_B VSS",
         "* cells, row 0 nearest the column periphery",
     ]
@@ -36,7 +36,7 @@ def column():
     lines += [
         "",
         "* periphery",
-        "XIO BL BLB D GCLK PCH_B WEN VDD VSS dr_colio",
+        "XIO BL BLB D GCLK PCH_B WEN RET VDD VSS dr_colio",
         "XSENSE BL BLB SAE Q VDD VSS dr_sense",
         "XSLICE VCS VMAX VDD VRET VNW SMAX_B SVDD_B SRET_B dr_vslice",
         "",
@@ -78,7 +78,7 @@ def macro():
         "* columns",
     ]
     lines += [
-        f"XCOL{bit} {wordlines} D{bit} Q{bit} GCLK PCH_B WEN SAE {switches} VSS dr_column"
+        f"XCOL{bit} {wordlines} D{bit} Q{bit} GCLK PCH_B WEN SAE RET {switches} VSS dr_column"
         for bit in range(BITS)
     ]
     lines += ["", "* estimated wire loads"]

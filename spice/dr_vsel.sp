@@ -8,9 +8,9 @@ XMHIMAX VNW UP_B VMAX VNW sg13_lv_pmos w=12u l=0.13u
 * VDD path carries only leakage and the comparator bias
 XMHIVDD1 HIVDD VDDOFF VDD VNW sg13_lv_pmos w=0.5u l=0.13u
 XMHIVDD2 VNW UP HIVDD VNW sg13_lv_pmos w=0.5u l=0.13u
-* VRET path: 1 um because 0.665 V barely turns it on at ss_cold
-XMHIRET1 HIRET VDD VRET VNW sg13_lv_pmos w=1u l=0.13u
-XMHIRET2 VNW VMAX HIRET VNW sg13_lv_pmos w=1u l=0.13u
+* VRET path: 3 um, so it holds the well up while the falling VMAX still has it
+XMHIRET1 HIRET VDD VRET VNW sg13_lv_pmos w=3u l=0.13u
+XMHIRET2 VNW VMAX HIRET VNW sg13_lv_pmos w=3u l=0.13u
 
 * compare VMAX with the well rail
 * VMAX takes the well only once it is near the rail it replaces, so the
@@ -37,6 +37,11 @@ XMUPBN UP_B UP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * 1 um each: must overpower the UP_B inverter once VMAX is a threshold below VDD
 XMDROP1 DROPMID VMAX VDD VNW sg13_lv_pmos w=1u l=0.13u
 XMDROP2 UP_B VDDOFF DROPMID VNW sg13_lv_pmos w=1u l=0.13u
+* The same release against VRET while VDD is absent, through the VRET well
+* path. Without it UP keeps the well on the falling VMAX pin, and VRET feeds
+* that pin through the well once VMAX is gone.
+* 4 um: the wider, the sooner it beats the UP_B inverter as VMAX falls
+XMDROPRET UP_B VMAX HIRET VNW sg13_lv_pmos w=4u l=0.13u
 
 * VDD detector on the always-on rail
 * minimum: drives two gates and switches only at power-up
@@ -92,8 +97,8 @@ XMHN2 HOLD RET_B VSS VSS sg13_lv_nmos w=3u l=0.13u
 * Each gate line below is a NAND of its mode and the other lines, so it
 * falls only once they are high. The feedback pMOS are strong against the
 * four-high stack, which puts that threshold near VNW - |Vtp| and makes the
-* break-before-make. LIVE low turns the footer off and the hold pMOS keep
-* every line at VNW.
+* break-before-make. LIVE low turns the footer off, the hold pMOS keep the
+* read and write lines at VNW, and the retention line falls after them.
 * 8 um: shared by every stack, so it adds little to the fall
 XMFOOT FOOT LIVE VSS VSS sg13_lv_nmos w=8u l=0.13u
 
@@ -125,7 +130,9 @@ XMVDDN4 VDDN3 WRITE FOOT VSS sg13_lv_nmos w=4u l=0.13u
 
 * retention switch gate
 * 3 um pull-up: this line must rise fast on wake, ahead of the read switch
-XMRETP1 SRET_B HOLD VNW VNW sg13_lv_pmos w=3u l=0.13u
+XMRETP1 SRET_B HOLD RETTOP VNW sg13_lv_pmos w=3u l=0.13u
+* 6 um header, off until live: HOLD is undefined without VDD
+XMRETLIVE RETTOP LIVE_B VNW VNW sg13_lv_pmos w=6u l=0.13u
 * feedback pMOS set the break-before-make threshold
 XMRETP2 SRET_B SMAX_B VNW VNW sg13_lv_pmos w=0.6u l=0.13u
 XMRETP3 SRET_B SVDD_B VNW VNW sg13_lv_pmos w=0.6u l=0.13u
@@ -133,6 +140,12 @@ XMRETP3 SRET_B SVDD_B VNW VNW sg13_lv_pmos w=0.6u l=0.13u
 XMRETN1 SRET_B SMAX_B RETN1 VSS sg13_lv_nmos w=1.5u l=0.13u
 XMRETN2 RETN1 SVDD_B RETN2 VSS sg13_lv_nmos w=1.5u l=0.13u
 XMRETN3 RETN2 HOLD FOOT VSS sg13_lv_nmos w=1.5u l=0.13u
+* VCS on VRET while not live
+* Open switches would leave VCS charged near VMAX, and the well then falls
+* below it when VMAX goes. Once the other two lines are high this pulls the
+* retention line low, so VCS settles on VRET, the lowest rail.
+* long and narrow: slow, so the read and write lines are well off first
+XMRETIDLE RETN2 LIVE_B VSS VSS sg13_lv_nmos w=0.15u l=1u
 
 * wordline rail VDD switch gate
 * one 6 um gate to drive
@@ -142,11 +155,10 @@ XMWLP2 WVDD_B SVDD_B VNW VNW sg13_lv_pmos w=2u l=0.13u
 XMWLN1 WVDD_B SVDD_B WLN1 VSS sg13_lv_nmos w=0.6u l=0.13u
 XMWLN2 WLN1 WRITE_B FOOT VSS sg13_lv_nmos w=0.6u l=0.13u
 
-* hold every gate off until live
+* hold the read and write gates off until live
 * 0.3 um: only holds the lines against leakage while the footer is open
 XMHOLDMAX SMAX_B LIVE VNW VNW sg13_lv_pmos w=0.3u l=0.13u
 XMHOLDVDD SVDD_B LIVE VNW VNW sg13_lv_pmos w=0.3u l=0.13u
-XMHOLDRET SRET_B LIVE VNW VNW sg13_lv_pmos w=0.3u l=0.13u
 XMHOLDWL WVDD_B LIVE VNW VNW sg13_lv_pmos w=0.3u l=0.13u
 
 * wordline rail

@@ -14,11 +14,21 @@ Each note is a failure met while building the macro, with its cause and the fix 
 
 **Controller bench windows too tight at 0.8 V.** From CLK through the bridges and the output buffer takes 300 to 440 ps at ss_cold, so samples 0.5 ns after an edge counted seven false failures. Fix: the controller bench samples 1.5 ns after each edge.
 
-**Time reversal in the Icarus shim.** After a rejected time step ngspice retreats a few picoseconds behind the time that Icarus has already reached, and the shim prints "time reversal in Icarus Shim VPI" once the retreat exceeds one unit of the Verilog precision, which was 1 ps. The message voids the run. It appeared in the access bench at VDD 0.8 V even with trtol at 1. Fix: the controller is compiled with a precision of 100 ps, which absorbs the retreats and is still far below a bridge delay. With that, the decks also undo XSPICE's cut of trtol from 7 to 1 (`set xtrtol=7`), which had doubled the time steps of every whole-macro deck.
+**Time reversal in the Icarus shim.** After a rejected time step ngspice retreats a few picoseconds behind the time that Icarus has already reached, and the shim prints "time reversal in Icarus Shim VPI" once the retreat exceeds one unit of the Verilog precision, which was 1 ps. The message voids the run. It appeared in the access bench at VDD 0.8 V even with trtol at 1. Fix: the controller is compiled with a precision of 100 ps, which absorbs the retreats and is still far below a bridge delay. The decks then also undid XSPICE's cut of trtol from 7 to 1 (`set xtrtol=7`), which had doubled the time steps, but the march at ss_cold then stopped with "timestep too small" 4.7 ns into a write, twice at the same instant, with itl4 = 50 as well and with trap integration earlier still. The same stretch ran through with trtol at 1. Fix: the decks keep ngspice's trtol of 1 and pay for it in time.
 
 **Metastable array at the start.** The access bench at VDD 0.8 V stopped with "timestep too small" at 41 ns. The failed operating point had been finished by source stepping, which ramps every supply together and leaves each symmetric latch at its metastable point: all 256 cells sat at 0.48 V, drew crowbar current that pulled VCS down to 1.07 V, and resolved together when reset was released. Fix: benches/state.inc, generated with the netlists, gives every cell, flip-flop, output latch and level shifter of the macro a defined initial value. The startup bench, whose supplies start at 0, uses a 10 mV tilt in its place, as mismatch would.
 
 **Access measure read a chained comparison.** `a > b != c` in Python is `(a > b) and (b != c)`, so the access measure reported a bit leaving its value when it had not. Fix: parentheses, and a test in tests/test_macro.py where a bit never moves.
+
+## Circuits
+
+**Floating bitlines never settled in retention.** The first iret run at ff_hot averaged pin currents of 3.3 uA in total, but a bitline still fell by 49 mV/us after 3 us of retention, heading for a level near VSS, so the figure could not be printed. At that rate it needs about 13 us more to move less than 1 mV/us, which is too long a simulation. Fix: dr_colio ties each bitline to VSS through a 0.15 um nMOS while RET is high. The final leakage is much the same as the floated level near VSS, the array settles at once, and a wake-up charges the bitlines back within the WAKE cycle. This adds the port RET to dr_colio and dr_column.
+
+**VRET fed the absent VMAX pin after a power-down.** The startup bench, which powers down VDD and then VMAX between its two orders, found 17 uA flowing from VRET into the VMAX pin with VRET alone. The latch that hands the well to VMAX only released with VDD present, so the well stayed joined to the falling VMAX. Fix: a 4 um pMOS in dr_vsel releases it from the VRET path once VMAX drops below VRET.
+
+**VCS stranded above the well at power-down.** When VDD went, all three switches opened with VCS at VMAX, and the well then fell below VCS as VMAX went. Fix: while the selector is not live, the retention switch turns on after the read and write switches are off, so VCS sits on VRET, the lowest rail.
+
+**Well below VRET while VMAX falls (open).** The well follows a falling VMAX until its switch nearly turns off, and the hand-over trips a threshold below VRET, so the well sits 0.29 V (tt) to 0.32 V (sf_cold) below VRET in benches/vsel_powerdown.sp, against the 0.3 V bound. A comparator without a threshold offset and without static bias current was not found. The row selector_powerdown_well holds it, and it stays open in signoff/pending where it misses.
 
 ## Simulation time
 
