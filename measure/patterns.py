@@ -102,6 +102,18 @@ def access():
     return pattern
 
 
+def retain(pattern, cycles, window=0):
+    """A retention request with CE low, retention, then the wake request; the last cycles may be a window."""
+    pattern.add(Cycle(ret_req=1, label="retention request"))
+    pattern.add(Cycle(ret_req=1, label="retention"), cycles - window)
+    if window:
+        pattern.mark("window_from")
+        pattern.add(Cycle(ret_req=1, label="retention"), window)
+        pattern.mark("window_to")
+    pattern.mark("wake")
+    pattern.add(Cycle(ret_req=0, label="wake request"))
+
+
 def wake(retention_cycles=4):
     """Retention between a read of the inverse word and a read of the word."""
     pattern = Pattern("wake")
@@ -109,10 +121,7 @@ def wake(retention_cycles=4):
     pattern.add(write(0, ACCESS_WORD))
     pattern.add(write(1, inverse(ACCESS_WORD)))
     pattern.add(read(1, inverse(ACCESS_WORD)))
-    pattern.add(Cycle(ret_req=1, label="retention request"))
-    pattern.add(Cycle(ret_req=1, label="retention"), retention_cycles)
-    pattern.mark("wake")
-    pattern.add(Cycle(ret_req=0, label="wake request"))
+    retain(pattern, retention_cycles)
     pattern.add(read(0, ACCESS_WORD))
     pattern.add(idle())
     return pattern
@@ -124,12 +133,7 @@ def retention(retention_cycles=60, window_cycles=25):
     reset_and_wake(pattern)
     for word in range(WORDS):
         pattern.add(write(word, checkerboard(word)))
-    pattern.add(Cycle(ret_req=1, label="retention request"))
-    pattern.add(Cycle(ret_req=1, label="retention"), retention_cycles - window_cycles)
-    pattern.mark("window_from")
-    pattern.add(Cycle(ret_req=1, label="retention"), window_cycles)
-    pattern.mark("window_to")
-    pattern.add(Cycle(ret_req=0, label="wake request"))
+    retain(pattern, retention_cycles, window_cycles)
     for word in range(WORDS):
         pattern.add(read(word, checkerboard(word)))
     pattern.add(idle())
