@@ -76,8 +76,13 @@ CPCH pch_b 0 52f
 CWEN wen 0 75f
 CWLEN wlen 0 30f
 
-* farthest cell holds the value under test, the output latch the other
-.ic v(cellq)={bit*vmax} v(cellqb)={(1-bit)*vmax} v(xsense.qi)={(1-bit)*vdd}
+* farthest cell set to the value under test, the output latch to the other
+* A failed operating point can drop .ic values, so a 300 uA kick in the first
+* 0.5 ns sets both latches, and is open well before the read at 2 ns.
+ISETQ 0 cellq pwl(0 {bit*300u} 0.5n {bit*300u} 0.6n 0)
+ISETQB 0 cellqb pwl(0 {(1-bit)*300u} 0.5n {(1-bit)*300u} 0.6n 0)
+ISETOUT 0 xsense.qi pwl(0 {(1-bit)*300u} 0.5n {(1-bit)*300u} 0.6n 0)
+ISETOUTB 0 xsense.qn pwl(0 {bit*300u} 0.5n {bit*300u} 0.6n 0)
 
 .control
 save v(q) v(sae) v(vdd) v(bl) v(blb)

@@ -50,8 +50,8 @@ The plan of demandrail-sram was reviewed before design work by reviewers who had
    * - R8
      - CI time. About 3,000 PSP devices put one march at 10 to 28 minutes, and the first CPU table left out faults, the drawn column and the builds.
      - misses the CI target
-     - The march was timed first (doc/design_notes.md), decks set an explicit tmax and save only the nodes they measure, and XSPICE's cut of trtol is undone.
-     - CI's wall time, recorded in README.md.
+     - Decks set an explicit tmax and save only the nodes they measure. XSPICE's cut of trtol could not be undone without stalling a write at ss_cold. The march takes 33 to 36 minutes, not 15, and CI 80 minutes.
+     - CI's wall time, recorded in README.md and doc/design_notes.md. Still over the 30-minute aim.
    * - R9
      - The retention budget put too little on the periphery, so a fallback aimed at the cells would miss the larger part.
      - minor

@@ -32,7 +32,33 @@ A read therefore sees a cell at the higher rail with a weaker access device, and
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic figures: no block is drawn yet. Unless a row says otherwise they come from the CI run of `signoff run signoff/demandrail.toml` on 2026-12-24 (80 minutes on 8 cores), at the corner named. The margin rows are mean minus 3 sigma over 40 fixed-seed samples.
+
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| function_typical: checkerboard and inverse, every word | 0 bits | 0 | tt | met |
+| function: the same at every corner | 0 bits | 0 | all five corners | met |
+| access_time, VDD 0.8 V | 12 ns | 10.45 ns | ss_cold | met |
+| access_time_fast, VDD 1.1 V (stretch) | 4 ns | 2.69 ns | ss_cold | met |
+| read_snm | at least 100 mV | 169.5 mV | fs_hot, VDD 1.1, VMAX 1.14 | met |
+| write_margin | at least 120 mV | 213.1 mV | sf_cold, VDD 1.1, VMAX 1.14 | met |
+| hold_margin, VRET 0.665 V, 125 C (stretch) | at least 60 mV | 182.3 mV | fs_hot | met |
+| read_mismatch, 3 sigma weak farthest cell | 0 bits | 0, least split 455 mV | sf_cold | met in `signoff sim` runs of 40 samples at tt, ss_cold and sf_cold after the bench's fix; the CI run, on the bench before it, missed 3 samples at sf_cold (see doc/design_notes.md) |
+| wakeup | 50 ns | 30.5 ns | ss_cold | met |
+| retention_current, VMAX 1.26 V | 8 uA | 3.68 uA, VCS at 734 mV | ff_hot | met |
+| active_power, 50 MHz | 200 uW | 88.3 uW | tt | met |
+| startup | 0 faults | 1 fault at tt and fs_hot, 2 at sf_cold, no value at ss_cold and ff_hot | | open (signoff/pending) |
+| model_agreement, logic_bench, logic_reset, flow_violations, flow_slack | | not built yet | | open (signoff/pending) |
+
+The project's own rows:
+
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| controller_pins: controller through its cosim bridges and output cells | 0 checks | 0 | all corners | met |
+| selector_overlap_vdd_first, selector_overlap_vmax_first | 0 ps | 0 ps | all corners | met |
+| selector_powerdown_well | 300 mV | 320 mV | sf_cold | open (signoff/pending) |
+
+Area is not reported yet, since no block is drawn. Only SIGNOFF PASS from `signoff` means signed off, and the macro is not signed off: the rows marked open stand in `signoff/pending` with their reasons.
 
 ## What you need
 
@@ -55,7 +81,7 @@ RESULTS_TABLE
 | `make model` | not built yet: the timed SystemVerilog model; exits non-zero |
 | `make flow` | not built yet: the controller through the OpenROAD flow; exits non-zero |
 
-`make typical` and `make test` need no other set-up. A whole-macro bench takes minutes: the march about MARCH_MINUTES minutes at typical.
+`make typical` and `make test` need no other set-up. A whole-macro bench takes minutes: the march took 33 minutes at typical and 36 minutes at ss_cold on a loaded 8-core machine, since ngspice spends about 18 ms on each Newton iteration of the macro's 3,000 PSP devices.
 
 ## Ports
 
@@ -100,4 +126,4 @@ The controller `rtl/dr_ctrl.sv` runs on the chip's logic supply and turns CE, WE
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, builds the controller and checks the generated netlists against their generators, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs `make test`. CI_TIME
+`.ci/run` installs what it needs, builds the controller and checks the generated netlists against their generators, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs `make test`. It took 80 minutes on 8 cores (4,803 s), over the 30 minutes aimed at; the five marches and five startup runs set that time.

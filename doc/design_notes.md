@@ -2,6 +2,16 @@
 
 Each note is a failure met while building the macro, with its cause and the fix taken. Figures are schematic figures from the run named beside them.
 
+## Port changes
+
+Three ports differ from the architecture's table, and nothing else of its meaning changes.
+
+| Block | Port | Why |
+|---|---|---|
+| dr_vsel | VMAXOK (out) | A VMAX-present flag at the VDD level. Without it the controller could leave RESET with VDD up and VMAX absent, raise RDY and accept writes that are lost. |
+| dr_ctrl | VMAX_OK (in) | Takes VMAXOK through a two-flop synchroniser and holds RESET until it is high. |
+| dr_colio, dr_column | RET (in) | Ties the bitlines to VSS in retention (see the note on floating bitlines below). |
+
 ## Benches and simulator
 
 **Kit buffers wired backwards.** The first column bench held CLK at 0.66 V and never read. The kit's sg13g2_buf and sg13g2_inv cells put the output pin first (`X A VDD VSS`), and the bench drove the output. Fix: every bench instance names the output first.
@@ -18,6 +28,8 @@ Each note is a failure met while building the macro, with its cause and the fix 
 
 **Metastable array at the start.** The access bench at VDD 0.8 V stopped with "timestep too small" at 41 ns. The failed operating point had been finished by source stepping, which ramps every supply together and leaves each symmetric latch at its metastable point: all 256 cells sat at 0.48 V, drew crowbar current that pulled VCS down to 1.07 V, and resolved together when reset was released. Fix: benches/state.inc, generated with the netlists, gives every cell, flip-flop, output latch and level shifter of the macro a defined initial value. The startup bench, whose supplies start at 0, uses a 10 mV tilt in its place, as mismatch would.
 
+**Lost initial value in the read-mismatch bench.** In 3 of 40 samples at sf_cold the readmm bench read both values as 0 with a full-swing split of the wrong sign. The cell had started at 0: the operating point failed for those samples and the transient start dropped the `.ic` values, so the stored 1 never existed. Fix: a 300 uA current kick in the first 0.5 ns sets the cell and the output latch, and is open well before the read at 2 ns.
+
 **Access measure read a chained comparison.** `a > b != c` in Python is `(a > b) and (b != c)`, so the access measure reported a bit leaving its value when it had not. Fix: parentheses, and a test in tests/test_macro.py where a bit never moves.
 
 ## Circuits
@@ -30,6 +42,10 @@ Each note is a failure met while building the macro, with its cause and the fix 
 
 **Well below VRET while VMAX falls (open).** The well follows a falling VMAX until its switch nearly turns off, and the hand-over trips a threshold below VRET, so the well sits 0.29 V (tt) to 0.32 V (sf_cold) below VRET in benches/vsel_powerdown.sp, against the 0.3 V bound. A comparator without a threshold offset and without static bias current was not found. The row selector_powerdown_well holds it, and it stays open in signoff/pending where it misses.
 
+**Wordlines rise while VDD ramps after VMAX (open).** In the startup bench every wordline reached 0.32 to 0.38 V at tt, sf_cold and fs_hot while VDD ramped up with VMAX already present. VWL follows VDD as soon as the selector is live, before the row shifters' inputs have settled, so the drivers lift every wordline for a moment. The fix to try is a delay of VWL's connection until the decoder has settled, or a VDD-present pull-down on the shifters' outputs. At ss_cold and ff_hot the same bench also stopped with "timestep too small" as VMAX rose after VDD (1.234 us), which is not yet understood. The row startup stays open in signoff/pending.
+
 ## Simulation time
 
 One PSP device evaluation costs about 4.6 to 6 us on this machine, so one Newton iteration of the whole macro (3,005 devices in dr_macro, about 3,100 with the bench's cells) takes about 18 ms, and the operating point alone about 20 s. A 100-inverter chain with a wave always moving took 4 us per device evaluation at 10 time points per ns.
+
+The march at ss_cold, timed first as the plan asks, took 36 minutes in the CI run with seven other runs beside it, and 33 minutes at typical when it ran nearly alone with trtol at 1; its limit in the configuration is 100 minutes. The whole CI run took 80 minutes (4,803 s) on 8 cores, set by the five marches and the five startup runs, against the 30 minutes aimed at. The plan's table expected 15 minutes a march. The access runs took 4 to 8 minutes, readmm about 40 s a sample, and the DC margin runs about 1 s.
