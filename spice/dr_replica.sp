@@ -85,7 +85,7 @@ XWE2 WENB WEN VDD VSS dr_inv wn=1.5u wp=2.5u
 XDONE STOP RWLB DONEB VDD VSS dr_nand2
 XACT GCLK DONEB ACTB VDD VSS dr_nand2
 XRPCH ACTB WENB RPCH_B VDD VSS dr_nand2
-* data bitlines also float in retention
+* data precharge also off in retention, where dr_colio holds the bitlines low
 XRETB RET RETB VDD VSS dr_inv
 XPCH ACTB WENB RETB PCHR VDD VSS dr_nand3
 XPCH1 PCHR PCHRB VDD VSS dr_inv wn=0.6u wp=1.0u

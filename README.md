@@ -8,7 +8,7 @@ The macro follows the voltage-control scheme of Morita et al., "A 0.3-V Operatin
 |---|---|---|---|
 | Read and idle | VMAX | VDD | precharged to VDD, sensed by a StrongARM latch |
 | Write | VDD | VMAX | driven to 0 and VDD |
-| Retention | VRET | all low | floating; the replica bitline stays precharged |
+| Retention | VRET | all low | held at VSS; the replica bitline stays precharged |
 
 A read therefore sees a cell at the higher rail with a weaker access device, and a write sees a weaker cell with a stronger access device.
 
