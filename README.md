@@ -50,6 +50,21 @@ All figures are schematic figures: no block is drawn yet. Unless a row says othe
 | startup | 0 faults | 1 fault at tt and fs_hot, 2 at sf_cold, no value at ss_cold and ff_hot | | open (signoff/pending) |
 | model_agreement, logic_bench, logic_reset, flow_violations, flow_slack | | not built yet | | open (signoff/pending) |
 
+Each of the ten benches at tt alone, with the run that made it:
+
+| Bench | Figure at tt | Run |
+|---|---|---|
+| march | 0 errors | CI run |
+| access | 5.60 ns at VDD 0.8 V, 2.09 ns at 1.1 V | CI run |
+| rsnm | 227.1 mV (VDD 1.1, VMAX 1.14) | CI run, 40 samples |
+| wm | 285.1 mV (VDD 1.1, VMAX 1.14) | CI run, 40 samples |
+| hold | 214.9 mV (VRET 0.665 V, 125 C) | CI run, 40 samples |
+| readmm | 0 errors, least split 1008 mV | `signoff sim ... readmm --corner tt`, 40 samples |
+| wake | 22.1 ns | `signoff sim ... wake --corner tt` |
+| iret | 0.105 uA, VCS at 700 mV, all 256 bits read back | `signoff sim ... iret --corner tt` |
+| power | 88.3 uW | CI run |
+| startup | 1 fault (wordline at 0.37 V while VDD ramps after VMAX) | CI run |
+
 The project's own rows:
 
 | Row | Limit | Result | Worst at | Status |
