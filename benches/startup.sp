@@ -64,7 +64,6 @@ let well = v(xmacro.vnw) - below
 meas tran wellmin min well from=60n to=$&tstop
 
 * RDY while a rail is still absent
-let rdyhigh = 0
 meas tran peak max v(rdy) from=0 to=480n
 let rdyhigh = peak
 meas tran peak max v(rdy) from=780n to=1260n

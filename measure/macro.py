@@ -54,18 +54,20 @@ def word_at(waves, time_ns, supply):
 rise_time = patterns.rise_ns
 
 
+def wrong_bits(waves, cycle, expect, supply):
+    """Bits of one read that are wrong, a missing sample counting each of its bits."""
+    sample = rise_time(cycle + 1) - SAMPLE_BEFORE_NS
+    try:
+        word = word_at(waves, sample, supply)
+    except MeasureError:
+        return patterns.BITS
+    return bin((word ^ expect) & patterns.MASK).count("1")
+
+
 def read_errors(waves, pattern, supply):
-    """Bits of every expected read that are wrong, a missing sample counting each of its bits."""
+    """Bits of every expected read that are wrong."""
     reads = pattern.reads()
-    errors = 0
-    for cycle, expect in reads:
-        sample = rise_time(cycle + 1) - SAMPLE_BEFORE_NS
-        try:
-            word = word_at(waves, sample, supply)
-        except MeasureError:
-            errors += patterns.BITS
-            continue
-        errors += bin((word ^ expect) & patterns.MASK).count("1")
+    errors = sum(wrong_bits(waves, cycle, expect, supply) for cycle, expect in reads)
     return errors, len(reads) * patterns.BITS
 
 
@@ -220,7 +222,7 @@ STARTUP_VALUES = [f"{state}_{pin}" for state in STARTUP_STATES for pin in ("vdd"
     "wlhigh", "wellmin", "rdyhigh"]
 
 
-def startup_faults(values, wrong_bits, supply):
+def startup_faults(values, wrong_reads, supply):
     """Each power-up hazard that the startup bench showed."""
     faults = []
     for state, words in STARTUP_STATES.items():
@@ -234,7 +236,7 @@ def startup_faults(values, wrong_bits, supply):
         faults.append(f"the n-well sat {-values['wellmin']:.3f} V below a p+ rail")
     if values["rdyhigh"] > supply / 2:
         faults.append("RDY rose while a supply was absent")
-    for cycle, bits in wrong_bits:
+    for cycle, bits in wrong_reads:
         faults.append(f"the read at {patterns.rise_ns(cycle):g} ns had {bits} wrong bits")
     return faults
 
@@ -243,13 +245,8 @@ def startup(folder, supply):
     pattern = patterns.startup()
     values = scalars(folder / "startup.txt", STARTUP_VALUES)
     waves = q_waves(folder, "startup")
-    wrong = []
-    for cycle, expect in pattern.reads():
-        single = patterns.Pattern("read", [patterns.Cycle()] * cycle + [pattern.cycles[cycle]])
-        errors, _ = read_errors(waves, single, supply)
-        if errors:
-            wrong.append((cycle, errors))
-    faults = startup_faults(values, wrong, supply)
+    wrong = [(cycle, wrong_bits(waves, cycle, expect, supply)) for cycle, expect in pattern.reads()]
+    faults = startup_faults(values, [(cycle, bits) for cycle, bits in wrong if bits], supply)
     print(f"startup: {len(faults)} faults")
     for fault in faults:
         print(f"startup:   {fault}")

@@ -164,11 +164,11 @@ def startup():
     (VDD before VMAX) powers up from cycle 50 and has its access at cycle 68.
     """
     pattern = Pattern("startup", own_inputs=("rst_n",))
-    for first_access, mark in ((34, "first_access"), (68, "second_access")):
+    for first_access, mark, word in ((34, "first_access", ACCESS_WORD), (68, "second_access", inverse(ACCESS_WORD))):
         pattern.add(idle(), first_access - len(pattern.cycles))
         pattern.mark(mark)
-        pattern.add(write(5, ACCESS_WORD if mark == "first_access" else inverse(ACCESS_WORD)))
-        pattern.add(read(5, ACCESS_WORD if mark == "first_access" else inverse(ACCESS_WORD)))
+        pattern.add(write(5, word))
+        pattern.add(read(5, word))
         pattern.add(idle(), 2)
     return pattern
 
