@@ -2,10 +2,14 @@
 CONFIG := signoff/demandrail.toml
 SIGNOFF := signoff
 PYTHON := python3
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+COLUMN_GDS := build/layout/dr_column.gds
 
-.PHONY: all rtl netlists typical corners test column model flow clean
+.PHONY: all rtl netlists typical corners test column column-layout column-rules column-png model flow clean
 
-all: rtl netlists
+all: rtl netlists column-layout
 
 # controller for d_cosim
 rtl: build/rtl/dr_ctrl.vvp
@@ -23,6 +27,7 @@ netlists:
 	diff -q build/generated/spice/dr_macro.sp spice/dr_macro.sp
 	diff -q build/generated/benches/state.inc benches/state.inc
 	diff -q build/generated/benches/state_powerup.inc benches/state_powerup.inc
+	diff -q build/generated/benches/state_column.inc benches/state_column.inc
 	diff -r -q build/generated/stimulus benches/stimulus
 	@echo "netlists: committed copies match their generators"
 
@@ -37,13 +42,36 @@ corners: all
 	  echo "signoff run $$config"; $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: rtl
+test: rtl column-rules
 	@mkdir -p build/ctrl
 	iverilog -g2012 -o build/ctrl/dr_ctrl_tb.vvp rtl/dr_ctrl.sv tests/ctrl/dr_ctrl_tb.sv
 	vvp -n build/ctrl/dr_ctrl_tb.vvp
 	$(PYTHON) -m pytest -q tests
 
-column model flow:
+# drawn column: layout, extraction, DRC and LVS, then the project's own
+# measurement of the latch-up tie distance and the wide-line spacings
+column: column-layout
+	$(SIGNOFF) extract signoff/column.toml dr_column
+	$(SIGNOFF) run signoff/column.toml --only drc,lvs,pex
+	$(MAKE) column-rules
+
+# latch-up tie distance and wide-line spacings of the drawn column
+column-rules: column-layout
+	$(KLAYOUT_PYTHON) scripts/layout_rules.py $(COLUMN_GDS)
+
+# the layout alone, always redrawn (about 2 s)
+column-layout:
+	@mkdir -p build/layout
+	@rm -f $(COLUMN_GDS)
+	magic -dnull -noconsole layout/dr_column.tcl < /dev/null > build/layout/magic.log 2>&1 || true
+	@grep "^dr_column: wrote" build/layout/magic.log \
+	  || { grep -i -B2 -A2 "error" build/layout/magic.log | tail -20 >&2; exit 1; }
+
+# the picture in doc/, from the layout
+column-png: column-layout
+	$(KLAYOUT_PYTHON) scripts/column_png.py $(COLUMN_GDS) doc/column_layout.png
+
+model flow:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

@@ -11,9 +11,10 @@ vclock clock_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 * reset to 45 ns with CE and WE high, VMAX_OK from 125 ns, write at 190 ns,
 * read at 210 ns, retention request with CE high at 230 ns (deferred),
 * retention at 250 ns, accesses refused at 270 and 290 ns, RET_REQ low at
-* 310 ns, RDY at the 320 ns fall, read at 330 ns
+* 310 ns, RDY at the 320 ns fall, read at 330 ns, VMAX_GOOD low at 345 ns
 vreset reset_source 0 pwl(0 0 45n 0 45.1n {vdd})
 vvmax vmax_source 0 pwl(0 0 125n 0 125.1n {vdd})
+vgood good_source 0 pwl(0 {vdd} 345n {vdd} 345.1n 0)
 vce ce_source 0 pwl(0 {vdd} 125n {vdd} 125.1n 0 185n 0 185.1n {vdd} 245n {vdd} 245.1n 0
 + 265n 0 265.1n {vdd} 305n {vdd} 305.1n 0 325n 0 325.1n {vdd})
 vwe we_source 0 pwl(0 {vdd} 125n {vdd} 125.1n 0 185n 0 185.1n {vdd} 205n {vdd} 205.1n 0
@@ -28,8 +29,9 @@ xce ce ce_source vdd 0 sg13g2_buf_2
 xwe we we_source vdd 0 sg13g2_buf_2
 xret ret_req ret_source vdd 0 sg13g2_buf_2
 xvmax vmax_ok vmax_source vdd 0 sg13g2_buf_2
+xgood vmax_good good_source vdd 0 sg13g2_buf_2
 
-xdut clk rst_n ce we ret_req vmax_ok ena wr ret rdy vdd 0 dr_ctrl_io
+xdut clk rst_n ce we ret_req vmax_ok vmax_good ena wr ret rdy vdd 0 dr_ctrl_io
 
 * estimated wire loads
 cena ena 0 20f
@@ -39,7 +41,7 @@ crdy rdy 0 20f
 
 .control
 save v(vdd) v(clk) v(ena) v(wr) v(ret) v(rdy)
-tran 50p 340n
+tran 50p 400n
 
 meas tran supply find v(vdd) at=1n
 let low = 0.2 * supply
@@ -92,6 +94,12 @@ meas tran ret_left find v(ret) at=311.5n
 meas tran rdy_rewoken find v(rdy) at=321.5n
 meas tran ena_read find v(ena) at=335n
 let fails = fails + (ret_left gt low) + (rdy_rewoken lt high) + (ena_read lt high)
+
+* VMAX_GOOD low at 345 ns: seen at 370 ns, RESET at the 390 ns rise
+meas tran rdy_unseen find v(rdy) at=388n
+meas tran rdy_dropped find v(rdy) at=392n
+meas tran ena_dropped find v(ena) at=395n
+let fails = fails + (rdy_unseen lt high) + (rdy_dropped gt low) + (ena_dropped gt low)
 
 echo "ctrl_failures = $&fails"
 

@@ -5,7 +5,7 @@ VCLK clk_source 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 XBCLK clk clk_source vdd_chip 0 sg13g2_buf_4
 
 * controller
-XCTRL clk rst_n ce we ret_req vmaxok ena wr ret rdy vdd_chip 0 dr_ctrl_io
+XCTRL clk rst_n ce we ret_req vmaxok vmax_good ena wr ret rdy vdd_chip 0 dr_ctrl_io
 
 * macro
 XMACRO clk ena we wr ret a0 a1 a2 a3

@@ -5,6 +5,7 @@ readmm: one column read of both values at its farthest, 3 sigma weak cell
 .include ../spice/dr_vslice.sp
 .include ../spice/dr_rowdec.sp
 .include ../spice/dr_replica.sp
+.include state_column.inc
 
 .param bit=1
 .param tck=20n
@@ -77,8 +78,9 @@ CWEN wen 0 75f
 CWLEN wlen 0 30f
 
 * farthest cell set to the value under test, the output latch to the other
-* A failed operating point can drop .ic values, so a 300 uA kick in the first
-* 0.5 ns sets both latches, and is open well before the read at 2 ns.
+* The transient starts from the bench's initial state with no operating point;
+* a 300 uA kick in the first 0.5 ns sets both latches besides, and is open
+* well before the read at 2 ns.
 ISETQ 0 cellq pwl(0 {bit*300u} 0.5n {bit*300u} 0.6n 0)
 ISETQB 0 cellqb pwl(0 {(1-bit)*300u} 0.5n {(1-bit)*300u} 0.6n 0)
 ISETOUT 0 xsense.qi pwl(0 {(1-bit)*300u} 0.5n {(1-bit)*300u} 0.6n 0)
@@ -91,7 +93,7 @@ let worst = 10
 foreach value 1 0
   alterparam bit=$value
   reset
-  tran 20p 17n
+  tran 20p 17n 0 50p uic
   meas tran supply find v(vdd) at=1n
   let half = 0.5*supply
   * a read that never fires SAE leaves the sentinels, a zero split

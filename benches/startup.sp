@@ -16,6 +16,11 @@ VDD vdd 0 pwl(0 0 440n 0 460n {vdd} 760n {vdd} 780n 0 1000n 0 1020n {vdd})
 * chip logic on the VDD rail, apart from the macro's pin
 VCHIP vdd_chip 0 pwl(0 0 440n 0 460n {vdd} 760n {vdd} 780n 0 1000n 0 1020n {vdd})
 
+* supply monitor: VMAX inside its range from 20 ns after each ramp, and
+* low 80 ns (four cycles) before VMAX falls
+VGOOD vmax_good_source 0 pwl(0 0 260n 0 260.1n {vdd} 720n {vdd} 720.1n 0 1260n 0 1260.1n {vdd})
+XBGOOD vmax_good vmax_good_source vdd_chip 0 sg13g2_buf_1
+
 * chip reset follows the logic rail
 VRST rst_n_source 0 pwl(0 0 520n 0 520.1n {vdd} 760n {vdd} 760.1n 0 1080n 0 1080.1n {vdd})
 XBRST rst_n rst_n_source vdd_chip 0 sg13g2_buf_1

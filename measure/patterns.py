@@ -158,12 +158,12 @@ def power(pairs=8):
 
 
 def startup():
-    """A write and its read after each power-up order; the deck drives RST_N and the supplies.
+    """A write and its read after each power-up order; the deck drives RST_N, VMAX_GOOD and the supplies.
 
     The first order (VMAX before VDD) has its access at cycle 34, the second
     (VDD before VMAX) powers up from cycle 50 and has its access at cycle 68.
     """
-    pattern = Pattern("startup", own_inputs=("rst_n",))
+    pattern = Pattern("startup", own_inputs=("rst_n", "vmax_good"))
     for first_access, mark, word in ((34, "first_access", ACCESS_WORD), (68, "second_access", inverse(ACCESS_WORD))):
         pattern.add(idle(), first_access - len(pattern.cycles))
         pattern.mark(mark)

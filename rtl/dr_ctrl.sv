@@ -11,6 +11,7 @@ module dr_ctrl #(
     input  logic WE,
     input  logic RET_REQ,
     input  logic VMAX_OK,
+    input  logic VMAX_GOOD,
     output logic ENA,
     output logic WR,
     output logic RET,
@@ -44,7 +45,9 @@ module dr_ctrl #(
             vmax_meta <= 1'b0;
             vmax_seen <= 1'b0;
         end else begin
-            vmax_meta <= VMAX_OK;
+            // both flags: VMAXOK says VMAX is above VDD, VMAX_GOOD from
+            // the chip's supply monitor says it is inside 1.14 to 1.26 V
+            vmax_meta <= VMAX_OK & VMAX_GOOD;
             vmax_seen <= vmax_meta;
         end
     end

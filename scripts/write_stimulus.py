@@ -49,6 +49,9 @@ def stimulus(pattern):
             continue
         lines.append(f"V{name} {name}_source 0 pwl({pwl(values)})")
         lines.append(f"XB{name} {name} {name}_source vdd_chip 0 sg13g2_buf_1")
+    if "vmax_good" not in pattern.own_inputs:
+        lines.append("* supply monitor: VMAX inside its range for the whole run")
+        lines.append("Vvmax_good vmax_good 0 {vdd}")
     for name, cycle in pattern.marks.items():
         lines.append(f".csparam {name}_ns={patterns.rise_ns(cycle):g}")
     lines.append(f".csparam stop_ns={len(pattern.cycles) * patterns.PERIOD_NS:g}")

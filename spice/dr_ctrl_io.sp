@@ -1,12 +1,12 @@
 * dr_ctrl_io: controller RTL in Icarus with analog pins
 
-.subckt dr_ctrl_io CLK RST_N CE WE RET_REQ VMAX_OK ENA WR RET RDY VDD VSS
+.subckt dr_ctrl_io CLK RST_N CE WE RET_REQ VMAX_OK VMAX_GOOD ENA WR RET RDY VDD VSS
 
 * sample the input pins
 * The 0.4 to 0.5 V band stays inside the middle of the rail from VDD 0.8 V
 * to 1.1 V. The controller top holds its last level while a pin is in the band.
-AIN [%vd(CLK VSS) %vd(RST_N VSS) %vd(CE VSS) %vd(WE VSS) %vd(RET_REQ VSS) %vd(VMAX_OK VSS)]
-+ [clk_d rst_n_d ce_d we_d ret_req_d vmax_ok_d] dr_ctrl_pin_in
+AIN [%vd(CLK VSS) %vd(RST_N VSS) %vd(CE VSS) %vd(WE VSS) %vd(RET_REQ VSS) %vd(VMAX_OK VSS) %vd(VMAX_GOOD VSS)]
++ [clk_d rst_n_d ce_d we_d ret_req_d vmax_ok_d vmax_good_d] dr_ctrl_pin_in
 .model dr_ctrl_pin_in adc_bridge in_low=0.4 in_high=0.5 rise_delay=10p fall_delay=10p
 
 * controller RTL
@@ -14,7 +14,7 @@ AIN [%vd(CLK VSS) %vd(RST_N VSS) %vd(CE VSS) %vd(WE VSS) %vd(RET_REQ VSS) %vd(VM
 * order. d_cosim adds 1 ns to every output unless its delay is set. signoff
 * writes the project root for $ROOT, and the design must be compiled first:
 * iverilog -g2012 -s dr_ctrl_cosim -o build/rtl/dr_ctrl.vvp rtl/dr_ctrl_cosim.sv rtl/dr_ctrl.sv
-ACTRL [clk_d rst_n_d ce_d we_d ret_req_d vmax_ok_d] [ena_d wr_d ret_d rdy_d] dr_ctrl_rtl
+ACTRL [clk_d rst_n_d ce_d we_d ret_req_d vmax_ok_d vmax_good_d] [ena_d wr_d ret_d rdy_d] dr_ctrl_rtl
 .model dr_ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/dr_ctrl.vvp"] delay=10p
 
 * drive the output cells at the supply level

@@ -2,50 +2,86 @@
 
 .subckt dr_vsel WR RET VDD VMAX VRET VSS VWL VNW SMAX_B SVDD_B SRET_B VMAXOK
 
-* well rail from the highest supply
-* wide: VNW also feeds the gate drivers, whose edges draw from it
+* The n-well VNW sits on VMAX while VMAX is above both other rails, and
+* otherwise on VALT, which is VDD once present and else VRET. A current
+* comparator makes the choice: a pMOS from VMAX whose gate sits one diode
+* drop below the higher of VDD and VRET, against a sink, so the hand-over
+* falls within a few tens of mV of the crossing, where a gate-to-source
+* comparison would miss it by a threshold. Every ratio is a count of equal
+* devices, since here both the length and the width of a device move its
+* threshold.
+
+* reference: the higher of VDD and VRET, one diode drop down
+* A diode whose rail is the lower one carries nothing. The diodes and the
+* pMOS copies of them sit in the small VALT well, so that none sees body
+* bias from the main well.
+* 0.5 x 0.5 um: pair offset about 4 mV (one sigma)
+XMREFVDD CREF CREF VDD VALT sg13_lv_pmos w=0.5u l=0.5u
+XMREFRET CREF CREF VRET VALT sg13_lv_pmos w=0.5u l=0.5u
+* 20 um long on the always-on VRET gate: 0.24 to 0.36 uA at every corner
+* The short cascode keeps the long channel, and the VRET ramp coupled
+* through it, off CREF.
+XMREFCAS CREF VRET REFSINK VSS sg13_lv_nmos w=0.15u l=0.13u
+XMREFSINK REFSINK VRET VSS VSS sg13_lv_nmos w=0.15u l=20u
+* 24 fF MIM to VALT: a fast VMAX edge couples into CREF through the
+* comparing pMOS, and would drag the reference with it
+XCREF CREF VALT cap_cmim w=4u l=4u
+
+* sink bias: the reference current onto NBIAS
+* One copy on each rail, so the copy follows whichever diode conducts.
+* The sinks are short mirror devices, since a long sink in triode would put
+* its whole channel on the node it pulls.
+XMBIASVDD NBIAS CREF VDD VALT sg13_lv_pmos w=0.5u l=0.5u
+XMBIASRET NBIAS CREF VRET VALT sg13_lv_pmos w=0.5u l=0.5u
+XMBIAS NBIAS NBIAS VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+
+* VMAX against the higher rail
+* Two diode copies against three sinks: VMAX lets the well go some 15 mV
+* above the higher rail, and against a fourth sink, while VALT holds the
+* well, takes it back some 10 mV higher.
+* each matched to a diode; their well follows VMAX at both crossings
+XMCMP1 CMP CREF VMAX VNW sg13_lv_pmos w=0.5u l=0.5u
+XMCMP2 CMP CREF VMAX VNW sg13_lv_pmos w=0.5u l=0.5u
+* three reference sinks
+XMCMPSINK1 CMP NBIAS VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMCMPSINK2 CMP NBIAS VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+XMCMPSINK3 CMP NBIAS VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+* one more while VALT holds the well
+XMCMPHYSW CMP UP_B CMPHY VSS sg13_lv_nmos w=0.3u l=0.13u
+XMCMPHY CMPHY NBIAS VSS VSS sg13_lv_nmos w=0.3u l=0.5u
+
+* well switch stages
+* All but UP run on VALT, since VNW follows a falling VMAX until the
+* hand-over and cannot power its own release. n twice as wide as p from
+* the second stage: they must switch fast on a 0.665 V VALT at sf_cold.
+* small input, since the sinks alone slew CMP
+XMUP1P CMPB CMP VALT VALT sg13_lv_pmos w=0.5u l=0.13u
+XMUP1N CMPB CMP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* on VNW, so that UP holds the VALT switch off once VMAX has the well
+XMUP2P UP CMPB VNW VNW sg13_lv_pmos w=0.6u l=0.13u
+XMUP2N UP CMPB VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XMUP3P CMPD CMPB VALT VALT sg13_lv_pmos w=0.6u l=0.13u
+XMUP3N CMPD CMPB VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+* drives the 12 um well switch
+XMUP4P UP_B CMPD VALT VALT sg13_lv_pmos w=2u l=0.13u
+XMUP4N UP_B CMPD VSS VSS sg13_lv_nmos w=4u l=0.13u
+
+* well switches
+* 12 um: VNW also feeds the gate drivers, whose edges draw from it
 XMHIMAX VNW UP_B VMAX VNW sg13_lv_pmos w=12u l=0.13u
-* VDD path carries only leakage and the comparator bias
-XMHIVDD1 HIVDD VDDOFF VDD VNW sg13_lv_pmos w=0.5u l=0.13u
-XMHIVDD2 VNW UP HIVDD VNW sg13_lv_pmos w=0.5u l=0.13u
-* VRET path: 3 um, so it holds the well up while the falling VMAX still has it
-XMHIRET1 HIRET VDD VRET VNW sg13_lv_pmos w=3u l=0.13u
-XMHIRET2 VNW VMAX HIRET VNW sg13_lv_pmos w=3u l=0.13u
+* 4 um: recharges the well within a few ns after VMAX lets it go
+XMHIALT VNW UP VALT VNW sg13_lv_pmos w=4u l=0.13u
 
-* compare VMAX with the well rail
-* VMAX takes the well only once it is near the rail it replaces, so the
-* well never falls below VDD or VRET while VMAX ramps up.
-* The bias stops once VMAX is up, so no current flows in any settled state.
-* reference diode, matched to the comparing device
-XMREF REF REF VNW VNW sg13_lv_pmos w=0.3u l=0.13u
-* long sinks: bias flows only while VMAX ramps
-XMREFSINK REF UP_B REFMID VSS sg13_lv_nmos w=0.15u l=2u
-XMREFGATE REFMID VMAX VSS VSS sg13_lv_nmos w=0.15u l=2u
-* eight times the diode: trips 75 to 190 mV below the well rail
-* (vsel bench, all five corners, schematic)
-XMCOMPARE UP REF VMAX VNW sg13_lv_pmos w=2.4u l=0.13u
-XMUPSINK UP UP_B VSS VSS sg13_lv_nmos w=0.15u l=2u
-* minimum keeper holds UP once the bias is off
-XMUPKEEP UP UP_B VMAX VNW sg13_lv_pmos w=0.15u l=0.13u
-* small inverter, static load only
-XMUPBP UP_B UP VNW VNW sg13_lv_pmos w=0.3u l=0.13u
-XMUPBN UP_B UP VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-
-* release the well when VMAX falls under VDD
-* Without this a VMAX power-down with VDD up leaves UP set at cold, and
-* every VDD switch conducts into the falling VMAX pin.
-* 1 um each: must overpower the UP_B inverter once VMAX is a threshold below VDD
-XMDROP1 DROPMID VMAX VDD VNW sg13_lv_pmos w=1u l=0.13u
-XMDROP2 UP_B VDDOFF DROPMID VNW sg13_lv_pmos w=1u l=0.13u
-* The same release against VRET while VDD is absent, through the VRET well
-* path. Without it UP keeps the well on the falling VMAX pin, and VRET feeds
-* that pin through the well once VMAX is gone.
-* 4 um: the wider, the sooner it beats the UP_B inverter as VMAX falls
-XMDROPRET UP_B VMAX HIRET VNW sg13_lv_pmos w=4u l=0.13u
+* VALT switches
+* 4 um: carry the well's recharge and the well stages' edges
+XMALTVDD VALT VDDOFF VDD VALT sg13_lv_pmos w=4u l=0.13u
+* The VRET path, gated by VDD itself, stays on while VDD ramps to a
+* threshold below VRET, so VALT never drops far below VRET.
+XMALTRET VALT VDD VRET VALT sg13_lv_pmos w=4u l=0.13u
 
 * VDD detector on the always-on rail
 * minimum: drives two gates and switches only at power-up
-XMVDDOFFP VDDOFF VDD VRET VNW sg13_lv_pmos w=0.15u l=0.13u
+XMVDDOFFP VDDOFF VDD VRET VALT sg13_lv_pmos w=0.15u l=0.13u
 XMVDDOFFN VDDOFF VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * live latch
@@ -54,10 +90,14 @@ XMVDDOFFN VDDOFF VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * weak keepers, so the 0.665 V reset gate wins at sf_cold
 XMLIVEP LIVE LIVE_B VNW VNW sg13_lv_pmos w=0.15u l=1u
 XMLIVEBP LIVE_B LIVE VNW VNW sg13_lv_pmos w=0.15u l=1u
-* set when VDD and UP are both present
-XMSET1 LIVE_B VDD SETMID VSS sg13_lv_nmos w=0.5u l=0.13u
-XMSET2 SETMID UP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* reset by VDD absent (VRET-level gate, so wide) or VMAX absent
+* set once VMAX holds the well and VDD drives both shifters to the read state
+* The shifters flip only once VDD is high enough to drive the decoder too,
+* so the switches never act on a half-powered mode input.
+XMSET1 LIVE_B VDD SET1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XMSET2 SET1 UP SET2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XMSET3 SET2 WRITE_B SET3 VSS sg13_lv_nmos w=0.5u l=0.13u
+XMSET4 SET3 HOLD_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* reset by VDD absent (VRET-level gate, so wide) or VMAX letting the well go
 XMRESET1 LIVE VDDOFF VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMRESET2 LIVE UP_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
@@ -167,7 +207,9 @@ XMHOLDWL WVDD_B LIVE VNW VNW sg13_lv_pmos w=0.3u l=0.13u
 XMWLMAX VWL SVDD_B VMAX VNW sg13_lv_pmos w=3u l=0.13u
 * 6 um: holds VWL near VDD while a read wordline charges from it
 XMWLVDD VWL WVDD_B VDD VNW sg13_lv_pmos w=6u l=0.13u
-* weak pull-down, so no wordline can rise before the selector is live
-XMWLLOW VWL LIVE_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* VWL on VDD while not live, so the row shifters power up with the decoder
+* and VWL never steps under them once the selector goes live
+* 1 um: VWL follows a 20 ns VDD ramp
+XMWLIDLE VWL LIVE VDD VNW sg13_lv_pmos w=1u l=0.13u
 
 .ends dr_vsel

@@ -12,6 +12,7 @@ module dr_ctrl_tb;
     logic WE;
     logic RET_REQ;
     logic VMAX_OK;
+    logic VMAX_GOOD;
 
     logic ENA, WR, RET, RDY;
     logic ENA_3, WR_3, RET_3, RDY_3;
@@ -21,12 +22,12 @@ module dr_ctrl_tb;
 
     // one controller at the default wake time, one at three cycles
     dr_ctrl dut (
-        .CLK, .RST_N, .CE, .WE, .RET_REQ, .VMAX_OK,
+        .CLK, .RST_N, .CE, .WE, .RET_REQ, .VMAX_OK, .VMAX_GOOD,
         .ENA, .WR, .RET, .RDY
     );
 
     dr_ctrl #(.WAKE_CYCLES(3)) dut_3 (
-        .CLK, .RST_N, .CE, .WE, .RET_REQ, .VMAX_OK,
+        .CLK, .RST_N, .CE, .WE, .RET_REQ, .VMAX_OK, .VMAX_GOOD,
         .ENA(ENA_3), .WR(WR_3), .RET(RET_3), .RDY(RDY_3)
     );
 
@@ -110,6 +111,7 @@ module dr_ctrl_tb;
         $display("dr_ctrl_tb: reset");
         RST_N = 1'b0;
         VMAX_OK = 1'b0;
+        VMAX_GOOD = 1'b1;
         CE = 1'bx;
         WE = 1'bx;
         RET_REQ = 1'bx;
@@ -222,6 +224,28 @@ module dr_ctrl_tb;
         check(all_low(), "reset clears every output at once");
         wait_until(560);
         check(all_low(), "outputs stay 0 in reset");
+
+        // VMAX_GOOD low holds RESET with VMAX_OK high
+        $display("dr_ctrl_tb: VMAX_GOOD");
+        VMAX_GOOD = 1'b0;
+        set_inputs(565, 1'b1, 1'b1, 1'b0);
+        RST_N = 1'b1;
+        wait_until(644);
+        check(all_low(), "VMAX_GOOD low holds RESET through four clocks");
+
+        // VMAX_GOOD rises at 645 ns: WAKE at 690 ns, RDY at 700 ns
+        VMAX_GOOD = 1'b1;
+        wait_until(701);
+        check_time(rdy_rise_time, 700, "RDY rises after VMAX_GOOD rises");
+
+        // VMAX_GOOD falls at 725 ns: seen at 750 ns, RESET at 770 ns
+        wait_until(725);
+        VMAX_GOOD = 1'b0;
+        wait_until(769);
+        check(RDY === 1'b1, "RDY still high before the synchroniser has seen VMAX_GOOD low");
+        wait_until(771);
+        check_time(rdy_fall_time, 770, "RDY falls at the third CLK rise after VMAX_GOOD falls");
+        check(all_low(), "outputs 0 back in RESET after VMAX_GOOD falls");
 
         check(unknowns == 0, $sformatf("no unknown output after reset was asserted (%0d seen)", unknowns));
 

@@ -124,8 +124,21 @@ The controller `rtl/dr_ctrl.sv` runs on the chip's logic supply and turns CE, WE
 | CE, WE | in | access request and write |
 | RET_REQ | in | retention request, taken only in a cycle with CE low |
 | VMAX_OK | in | the macro's VMAXOK, synchronised by two flip-flops |
+| VMAX_GOOD | in | power-good of VMAX from the chip's supply monitor, ANDed with VMAX_OK before the same two flip-flops |
 | ENA, WR, RET | out | to the macro |
 | RDY | out | high once the array is ready; rises at the CLK fall inside the last WAKE cycle |
+
+### Readiness of VMAX
+
+VMAXOK compares VMAX with VDD, so it can tell that VMAX is present but not that it is inside its range: at VDD 1.1 V it rises with VMAX near 0.94 V. The controller therefore also takes VMAX_GOOD from the chip's supply monitor, and leaves RESET only when both are high. Your supply monitor must keep this contract:
+
+| VMAX_GOOD | Condition |
+|---|---|
+| rises | only once VMAX is inside 1.14 to 1.26 V |
+| stays high | only while VMAX stays inside that range |
+| falls | at least 4 CLK cycles before VMAX leaves its range, so that RDY falls (third CLK rise after VMAX_GOOD falls) before the last access |
+
+If your monitor cannot warn ahead of a VMAX fall, hold CE low for 4 cycles before you lower VMAX. The bench `benches/vmax_ramp.sp` raises VMAX over 10 us with CE high and counts every access made with VMAX below 1.14 V (row ready_vmax_ramp).
 
 ## Files
 

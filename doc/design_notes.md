@@ -44,6 +44,8 @@ Three ports differ from the architecture's table, and nothing else of its meanin
 
 **Wordlines rise while VDD ramps after VMAX (open).** In the startup bench every wordline reached 0.32 to 0.38 V at tt, sf_cold and fs_hot while VDD ramped up with VMAX already present. VWL follows VDD as soon as the selector is live, before the row shifters' inputs have settled, so the drivers lift every wordline for a moment. The fix to try is a delay of VWL's connection until the decoder has settled, or a VDD-present pull-down on the shifters' outputs. At ss_cold and ff_hot the same bench also stopped with "timestep too small" as VMAX rose after VDD (1.234 us), which is not yet understood. The row startup stays open in signoff/pending.
 
+**VMAXOK rises far below the VMAX range.** VMAXOK compares VMAX with VDD, so at VDD 1.1 V it rose with VMAX at 0.93 V (ff_hot, fs_hot) and near 0.71 V at sf_cold, and on a slow VMAX ramp the controller left RESET and RDY rose while VMAX was hundreds of millivolts below 1.14 V. No comparator against VDD can tell 1.10 V from 1.14 V. Fix: the controller takes VMAX_GOOD, a power-good from the chip's supply monitor, ANDed with VMAX_OK before its synchroniser, and README.md states the monitor's contract (high only inside 1.14 to 1.26 V, low at least four cycles before VMAX leaves the range). benches/vmax_ramp.sp raises VMAX over 10 us with CE high and counts each access made with VMAX below 1.14 V: 0 at tt with the flag 200 ns after the ramp ends (`signoff sim ... vmax_ramp --corner tt`), and 3 in a copy of that run with the flag high from the start (run by hand with ngspice on the copied deck), so the bench sees an early access.
+
 ## Simulation time
 
 One PSP device evaluation costs about 4.6 to 6 us on this machine, so one Newton iteration of the whole macro (3,005 devices in dr_macro, about 3,100 with the bench's cells) takes about 18 ms, and the operating point alone about 20 s. A 100-inverter chain with a wave always moving took 4 us per device evaluation at 10 time points per ns.
