@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 COLUMN_GDS := build/layout/dr_column.gds
 
-.PHONY: all rtl netlists typical corners test column column-layout column-rules column-png model flow clean
+.PHONY: all rtl netlists typical corners test column column-layout column-rules column-png crossings model flow clean
 
 all: rtl netlists column-layout
 
@@ -70,6 +70,10 @@ column-layout:
 # the picture in doc/, from the layout
 column-png: column-layout
 	$(KLAYOUT_PYTHON) scripts/column_png.py $(COLUMN_GDS) doc/column_layout.png
+
+# each block's shortest bench at the supply and passive crossings, outside CI
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 model flow:
 	@echo "make $@: not built yet; see signoff/pending" >&2

@@ -124,6 +124,10 @@ CQ q 0 20f
 .ic v(smax_b)=0 v(svdd_b)={vmax} v(sret_b)={vmax}
 .ic v(xsel.up)={vmax} v(xsel.up_b)=0 v(xsel.live)={vmax} v(xsel.live_b)=0
 .ic v(xsel.write)=0 v(xsel.write_b)={vmax} v(xsel.hold)=0 v(xsel.hold_b)={vmax}
+* comparator and VDD detector as settled with every supply up
+.ic v(xsel.valt)={vdd} v(xsel.vlow)=0 v(xsel.vddgood)={vdd} v(xsel.vmoff)=0
+.ic v(xsel.cmp)={vmax} v(xsel.cmpb)=0 v(xsel.cmpd)={vdd} v(xsel.boosten)=0
+.ic v(xsel.cref)={vdd-0.5} v(xsel.nbias)=0.3
 .ic v(xtiming.xcmd.m)=0 v(xtiming.xcmd.s)={vdd} v(xtiming.stop)=0
 .ic v(xtiming.stopn)={vdd} v(xtiming.el)=0 v(xtiming.rbl)={vdd}
 .ic v(xrows.xa0.m)=0 v(xrows.xa0.s)={vdd} v(xrows.xa1.m)=0 v(xrows.xa1.s)={vdd}

@@ -62,10 +62,10 @@ VWEAK wl15 wlweak 59m
 XIO bl blb d gclk pch_b wen ret vdd 0 dr_colio
 XSENSE bl blb sae q vdd 0 dr_sense
 XSLICE vcs vmax vdd vret vnw smax_b svdd_b sret_b dr_vslice
-* estimated wire loads, as dr_column
-CBL bl 0 8f
-CBLB blb 0 8f
-CVCS vcs 0 5f
+* wire loads of the drawn column, as dr_column_wired
+CBL bl 0 12f
+CBLB blb 0 12f
+CVCS vcs 0 26f
 
 * next stages: Q into a register; wire plus the gates of the other 15 columns
 CQ q 0 20f
@@ -93,7 +93,9 @@ let worst = 10
 foreach value 1 0
   alterparam bit=$value
   reset
-  tran 20p 17n 0 50p uic
+  * steps up to 100 ps: the error control resolves the read's edges, and the
+  * split stays within 3.5% of a run at 20 ps; stop just after Q's sample
+  tran 20p 16.1n 0 100p uic
   meas tran supply find v(vdd) at=1n
   let half = 0.5*supply
   * a read that never fires SAE leaves the sentinels, a zero split

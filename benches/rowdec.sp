@@ -51,7 +51,10 @@ CRWL rwl 0 28f
 
 .control
 save v(vwl) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
-tran 20p 330n
+* 50 ps steps: coarser ones misjudge the previous row's select glitch at
+* ss_cold, where WLEN rises before the predecode settles; stop after the last
+* cycle, before the addresses change again at 325 ns
+tran 50p 321n
 
 * in cycle k only wordline k may rise, and it must reach 80% of VWL
 meas tran rail find v(vwl) at=1n

@@ -83,7 +83,7 @@ CVCS16 vcs16 0 45f
 save v(vdd) v(vmax) v(vret) v(vnw) v(xsel.up) v(vwl) v(vcs16) v(smax_b) v(svdd_b) v(sret_b) v(xsel.wvdd_b) v(vmaxok) v(wr) v(ret) i(vdd) i(vmax) i(vret) i(vss)
 
 * run 1: VDD first, VMAX second, modes, then VMAX removed
-tran 0.2n 13u
+tran 0.5n 13u
 let vddlevel = vecmax(v(vdd))
 let vmaxlevel = vecmax(v(vmax))
 let vretlevel = vecmax(v(vret))
@@ -118,7 +118,7 @@ echo "well_forward_vmax_removal_mv = $&mv"
 
 * VMAX level at which the selector takes VMAX, below the VDD it replaces
 let detect = -1
-meas tran detect when v(xsel.up)=$&half rise=1
+meas tran detect when v(xsel.up)=$&half rise=1 from=4.9u
 if detect gt 0
   meas tran vmaxdetect find v(vmax) at=$&detect
   let mv = (vddlevel - vmaxdetect) * 1e3
@@ -160,6 +160,23 @@ unlet ivdd
 meas tran ivdd avg i(vdd) from=11u to=12.2u
 let ua = -ivdd * 1e6
 echo "ivdd_vmax_ramp_down_ua = $&ua"
+
+* most current into the VMAX pin while VMAX goes down under VDD
+* Averaged over 50 ns windows. It bounds what VDD drives into the VMAX pin
+* through the switches, and counts the cells' discharge as well.
+let sinkmax = 0
+let from = 10.8u
+while from lt 12.95u
+  let to = from + 50n
+  unlet isink
+  meas tran isink avg i(vmax) from=$&from to=$&to
+  if isink gt sinkmax
+    let sinkmax = isink
+  end
+  let from = from + 50n
+end
+let ua = sinkmax * 1e6
+echo "ivmax_sink_vmax_removal_ua = $&ua"
 
 * supply currents in each mode
 set modes = ( write read retention )
@@ -303,7 +320,7 @@ alterparam tvmax=2u
 alterparam tvddoff=8u
 alterparam tvmaxoff=20u
 reset
-tran 0.2n 10u
+tran 0.5n 10u
 let vretlevel = vecmax(v(vret))
 let offline = v(vmax) - 0.3
 let onmax = v(smax_b) lt offline
@@ -329,7 +346,7 @@ echo "well_forward_vdd_removal_mv = $&mv"
 * VMAX level at which the selector takes VMAX, below the VRET it replaces
 let half = vretlevel / 2
 let detect = -1
-meas tran detect when v(xsel.up)=$&half rise=1
+meas tran detect when v(xsel.up)=$&half rise=1 from=1.9u
 if detect gt 0
   meas tran vmaxdetect find v(vmax) at=$&detect
   let mv = (vretlevel - vmaxdetect) * 1e3

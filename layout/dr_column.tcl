@@ -81,6 +81,28 @@ proc stack {net x y {pad square}} {
     via3 $net $x $y
 }
 
+# Metal4 to Metal5 cut
+proc via4 {net x y} {
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    wire m4 $net [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    wire m5 $net [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+}
+# Metal3 track up to a Metal5 line, through a Metal4 pad of the minimum area
+proc via34 {net x y} {
+    via3 $net $x $y
+    wire m4 $net [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
+    via4 $net $x $y
+}
+
+# the same, with the lower cuts one column aside, joined on Metal3
+proc jogstack {net xcut xline y} {
+    via1 $net $xcut $y
+    wire m2 $net [expr {$xcut - 0.1}] [expr {$y - 0.375}] [expr {$xcut + 0.1}] [expr {$y + 0.375}]
+    via2 $net $xcut $y
+    hline $net $y [list $xcut $xline]
+    via3 $net $xline $y
+}
+
 # Metal2 or Metal4 line through the cut centres ys. Below 0.75 um it would
 # miss the minimum area, so it grows at its far end (the last of ys) or,
 # where that end is taken, at the other; a row pair grows its lines once
@@ -277,23 +299,60 @@ for {set k 0} {$k < $ncells} {incr k} {
     via2 WL$k 0.63 $ywl
     via2 WL$k 4.41 $ywl
     pin WL$k m3 0.1 $ywl
-    # cell supply rail to the two VCS lines
-    rect m1 0 [expr {$yvcs - 0.1}] $width [expr {$yvcs + 0.1}]
-    via1 VCS 1.05 $yvcs
-    via1 VCS 3.99 $yvcs
+    # cell supply rail between the two load sources only
+    rect m1 2.0 [expr {$yvcs - 0.1}] 3.04 [expr {$yvcs + 0.1}]
+    via1 VCS 2.31 $yvcs
 }
 for {set y 0} {$y <= $top} {set y [expr {$y + 2 * $cellh}]} {
     rail VSS $y
-    via1 VSS 2.31 $y
     via1 VSS 2.73 $y
 }
+# well rails up to the Metal4 line at 2.31: the lower cuts in the free
+# Metal2 column at 1.89, joined on Metal3
 for {set y $cellh} {$y < $top} {set y [expr {$y + 2 * $cellh}]} {
     rail VNW $y 1.67 1.67
-    stack VNW 0.63 $y tall
+    via1 VNW 1.89 $y
+    wire m2 VNW 1.79 [expr {$y - 0.375}] 1.99 [expr {$y + 0.375}]
+    via2 VNW 1.89 $y
+    hline VNW $y {1.89 2.31}
+    via3 VNW 2.31 $y
 }
-# column lines on Metal2: bitlines, VCS, VSS
-foreach {net x} {BL 0.21 VCS 1.05 VSS 2.31 VSS 2.73 VCS 3.99 BLB 4.83} {
+# column lines on Metal2, in the middle: VCS, VSS (one each is enough
+# for the cell currents; the edges stay free for the bitline cuts)
+foreach {net x} {VCS 2.31 VSS 2.73} {
     wire m2 $net [expr {$x - 0.1}] -0.15 [expr {$x + 0.1}] [expr {$top + 0.15}]
+}
+# VCS over to the supply slice's drops at 1.05 and 3.99
+set y [expr {$top - 0.2}]
+foreach x {1.05 2.31 3.99} {via2 VCS $x $y}
+hline VCS $y {1.05 3.99}
+foreach x {1.05 3.99} {wire m2 VCS [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$top + 0.15}]}
+# bitlines on Metal4, one pitch in from the edges; each access drain
+# reaches its line through a short Metal2 piece in the edge column, one
+# piece for the two cells on a VSS rail. A full-height Metal2 bitline ran
+# 0.22 um from every wordline stub and carried twice the capacitance.
+# The VNW and VDD lines between the bitlines shield one from the other:
+# a falling BLB pulls the high BL down through their coupling, and the
+# sense latch at ss_cold needs that level.
+proc bitstack {net xcut xline y} {
+    via2 $net $xcut $y
+    hline $net $y [list $xcut $xline]
+    via3 $net $xline $y
+}
+foreach {net xcut xline} {BL 0.21 0.63 BLB 4.83 4.41} {
+    # first cell, joined below to the periphery
+    wire m2 $net [expr {$xcut - 0.1}] -0.15 [expr {$xcut + 0.1}] 1.05
+    bitstack $net $xcut $xline 0.9
+    for {set k 2} {$k < $ncells} {incr k 2} {
+        set y [expr {$k * $cellh}]
+        wire m2 $net [expr {$xcut - 0.1}] [expr {$y - 1.05}] [expr {$xcut + 0.1}] [expr {$y + 1.05}]
+        bitstack $net $xcut $xline $y
+    }
+    # last cell, grown upward for the Metal2 area
+    set ylast [expr {$top - 0.9}]
+    wire m2 $net [expr {$xcut - 0.1}] [expr {$ylast - 0.15}] [expr {$xcut + 0.1}] [expr {$ylast + 0.57}]
+    bitstack $net $xcut $xline $ylast
+    vline m4 $net $xline [list 0.9 $ylast]
 }
 
 # ------------------------------------------------------------------
@@ -317,7 +376,9 @@ set SL {n top VSS p bottom VNW 0.6}
 # reach. A track is {NET y ?all? ?rows?}: all for a track across the width,
 # rows (b, t) for one that serves only those rows' pins.
 # A source or drain on its row's rail net is strapped to the rail; two
-# neighbours' pins on one net are joined on Metal1 and drop once.
+# neighbours' pins on one net are joined on Metal1 and drop once. A gate
+# net ending in ~ is joined in poly to the gate of the other row's device
+# in its slot, and takes no cut of its own.
 
 set m4lines {}
 proc rowpair {kind ybot ytop devs tracks} {
@@ -363,7 +424,7 @@ proc rowpair {kind ybot ytop devs tracks} {
         foreach p {L R} {
             lassign $pins($name,$p) px py
             set n $net($name,$p)
-            set col [expr {$p eq "L" ? $x - 0.42 : $x + 0.42}]
+            set col [snap [expr {$p eq "L" ? $x - 0.42 : $x + 0.42}]]
             if {$n eq $railnet} {
                 rect m1 [expr {$px - 0.1}] $py [expr {$px + 0.1}] $rail
                 continue
@@ -385,7 +446,13 @@ proc rowpair {kind ybot ytop devs tracks} {
         }
         set n $net($name,G)
         lassign $pins($name,G) gx gy
-        if {$n eq $railnet} {
+        if {[string index $n end] eq "~"} {
+            # gate strapped in poly to the other row's gate in this slot
+            set o $at([expr {$row eq "b" ? "t" : "b"}],$slot)
+            rect poly [expr {$gx - 0.065}] $gy [expr {$gx + 0.065}] [lindex $pins($o,G) 1]
+            # the contact's Metal1, grown to its minimum area
+            rect m1 [expr {$gx - 0.145}] [expr {$gy - 0.105 * $dir}] [expr {$gx + 0.145}] [expr {$gy + 0.21 * $dir}]
+        } elseif {$n eq $railnet} {
             if {($rail - $gy) * $dir < 0} {error "$name: gate on $n faces away from its rail"}
             rect m1 [expr {$gx - 0.13}] $gy [expr {$gx + 0.13}] $rail
         } else {
@@ -442,10 +509,10 @@ proc rowpair {kind ybot ytop devs tracks} {
         if {[info exists drops($i)]} {set xs $drops($i)}
         incr i
         foreach m $::m4lines {
-            lassign $m mn mx y1 y2
+            lassign $m mn mx y1 y2 layer
             if {$mn eq $n && $y >= $y1 - 1e-6 && $y <= $y2 + 1e-6} {
                 lappend xs $mx
-                via3 $n $mx $y
+                if {$layer eq "m5"} {via34 $n $mx $y} else {via3 $n $mx $y}
             }
         }
         if {$span eq "all"} {set xs all}
@@ -454,22 +521,31 @@ proc rowpair {kind ybot ytop devs tracks} {
     }
 }
 
-# Metal4 lines {net x y1 y2}, between the tracks that they join
+# Metal4 lines {net x y1 y2 ?m5?}, between the tracks that they join; m5
+# puts a line on Metal5. The bitlines of the periphery are Metal2 in the
+# edge columns, so that no Metal4 line runs beside them. Through the sense
+# amplifier no latch node has a neighbour of the other side: OUTL and OUTR
+# are Metal5 lines at the two edges, each over its own bitline, XL and XR
+# have free Metal4 columns beside them, and DQ and DQB, which move at a
+# read's clock edge, pass on Metal5 two columns from the latch outputs.
+# With OUTL beside OUTR and DQ and DQB beside XR and XL the drawn latch
+# stalled for 4 ns at ss_cold.
 set m4lines {
     {VSS  4.41 -30.8 0}
     {VDD  2.73 -35.1 51.75}
-    {VNW  0.63 3.2 54.4}
-    {BL   0.21 -13.05 -3.45}
-    {BLB  4.83 -13.05 -3.45}
-    {DQB  1.47 -23.86 -2.0}
-    {DQ   3.57 -24.7 -2.0}
-    {OUTR 0.63 -19.34 -5.72}
+    {VNW  2.31 3.2 54.4}
+    {DQB  1.89 -23.86 -2.0 m5}
+    {DQ   3.15 -24.7 -2.0 m5}
+    {OUTL 0.21 -19.76 -5.72 m5}
     {XL   1.05 -12.63 -6.14}
-    {OUTL 1.89 -19.76 -6.56}
-    {XR   3.99 -12.63 -5.72}
+    {OUTR 4.83 -20.18 -6.98 m5}
+    {XR   3.99 -12.63 -6.56}
     {SAE  3.15 -18.92 -5.3}
+    {VSS  0.63 -19.76 -5.72}
+    {VSS  1.47 -12.63 -6.14}
+    {VSS  3.57 -12.63 -6.14}
     {TAIL 2.31 -20.6 -11.1}
-    {QI   1.05 -20.18 -16.2}
+    {QI   1.05 -19.34 -16.2}
     {S    0.21 -32.22 -24.28}
     {SF   4.83 -28.88 -24.28}
     {M    0.63 -33.06 -28.88}
@@ -477,21 +553,27 @@ set m4lines {
     {CKI  2.31 -31.8 -28.04}
 }
 
-# periphery rails, ties and wells; VSS on Metal4 at 4.41, VDD at 2.73
+# periphery rails, ties and wells; VSS on Metal4 at 4.41, VDD at 2.73.
+# Beside BLB the VSS cuts sit at 3.99, away from the bitline column.
 foreach {y net} {-4.3 VDD -8.6 VSS -13.6 VSS -17.9 VDD -22.2 VSS -26.5 VDD -30.8 VSS -35.1 VDD} {
     if {$net eq "VDD"} {
         rail VDD $y [expr {$y == -35.1 ? 0.45 : 2.15}] 2.15
         stack VDD 2.73 $y
     } else {
         rail VSS $y
-        stack VSS 4.41 $y
+        if {$y > -14} {jogstack VSS 3.99 4.41 $y} else {stack VSS 4.41 $y tall}
     }
 }
-stack VSS 4.41 0 tall
+jogstack VSS 3.99 4.41 0
+# VSS lines on both sides of XL and XR, joined to the rail under the latch
+foreach x {0.63 1.47 3.57} {stack VSS $x -8.6 tall}
+hline VSS -8.6 {0.63 1.47}
 
-# write driver and precharge
+# write driver and precharge; BL and BLB pass straight down their edge
+# columns to the input pair, and the bitline tracks keep 0.5 um from the
+# PCH_B track
 rowpair $PN -4.3 0 {
-    {pin BL 0.21 0} {pin BLB 4.83 0}
+    {pin BL 0.21 0} {pin BLB 4.83 0} {pin BL 0.21 -4.3} {pin BLB 4.83 -4.3}
     {t 0 XIO_XMDL 1.0 0.13 BL DQB NL}
     {t 1 XIO_XMEL 1.0 0.13 NL WEN VSS}
     {t 2 XIO_XMER 1.0 0.13 VSS WEN NR}
@@ -500,25 +582,33 @@ rowpair $PN -4.3 0 {
     {b 1 XIO_XMEQ 0.3 0.13 BL PCH_B BLB}
     {b 2 XIO_XMPCHR 0.4 0.13 BLB PCH_B VDD}
 } {
-    {BL -3.45} {BLB -3.45} {PCH_B -3.0 all} {WEN -2.42 all} {DQB -2.0} {DQ -2.0}
+    {BL -3.7} {BLB -3.7} {PCH_B -3.0 all} {WEN -2.42 all} {DQB -2.0} {DQ -2.0}
 }
-# sense latch, its reset and the retention ties
+# sense latch, its reset and the retention ties; the ties sit at the ends,
+# on the bitline columns. Each latch output's drains take the outer column
+# of its half and its sources XL and XR the inner ones, so that the two
+# outputs meet only at the cross-coupled gates; their tracks keep XL and
+# XR between them. Each gate pair is joined in poly and cut once, at the
+# end nearer its track, so that a gate's Metal2 stays short beside the
+# other output's drains.
 rowpair $NP -8.6 -4.3 {
-    {b 0 XSENSE_XMNL 0.5 0.13 XL OUTR OUTL}
-    {b 1 XSENSE_XMNR 0.5 0.13 OUTR OUTL XR}
-    {b 2 XIO_XMRETL 0.15 0.13 BL RET VSS}
+    {pin BL 0.21 -4.3} {pin BLB 4.83 -4.3} {pin BL 0.21 -8.6} {pin BLB 4.83 -8.6}
+    {b 0 XIO_XMRETL 0.15 0.13 BL RET VSS}
+    {b 1 XSENSE_XMNL 0.5 0.13 OUTL OUTR XL}
+    {b 2 XSENSE_XMNR 0.5 0.13 XR OUTL~ OUTR}
     {b 3 XIO_XMRETR 0.15 0.13 VSS RET BLB}
-    {t 0 XSENSE_XMPL 0.5 0.13 VDD OUTR OUTL}
-    {t 1 XSENSE_XMPR 0.5 0.13 OUTR OUTL VDD}
-    {t 2 XSENSE_XMRXL 0.3 0.13 XL SAE VDD}
-    {t 3 XSENSE_XMRXR 0.3 0.13 VDD SAE XR}
+    {t 0 XSENSE_XMRXL 0.3 0.13 VDD SAE XL}
+    {t 1 XSENSE_XMPL 0.5 0.13 OUTL OUTR~ VDD}
+    {t 2 XSENSE_XMPR 0.5 0.13 VDD OUTL OUTR}
+    {t 3 XSENSE_XMRXR 0.3 0.13 XR SAE VDD}
 } {
-    {RET -7.4 all} {BL -6.98} {BLB -6.98} {OUTL -6.56} {XL -6.14}
-    {XR -5.72} {OUTR -5.72} {SAE -5.3 all}
+    {RET -7.4 all} {OUTR -6.98} {XR -6.56}
+    {XL -6.14} {OUTL -5.72} {SAE -5.3 all}
 }
 # input pair, two fingers a side in two rows (common centroid), with a
 # dummy at each end of each row
 rowpair $NN -13.6 -8.6 {
+    {pin BL 0.21 -8.6} {pin BLB 4.83 -8.6}
     {b 0 XSENSE_XDUM1 0.5 0.2 VSS VSS VSS}
     {b 1 XSENSE_XMINL_A 0.5 0.2 XL BL TAIL}
     {b 2 XSENSE_XMINR_A 0.5 0.2 TAIL BLB XR}
@@ -529,20 +619,27 @@ rowpair $NN -13.6 -8.6 {
     {t 3 XSENSE_XDUM4 0.5 0.2 VSS VSS VSS}
 } {
     {BL -13.05 - b} {BLB -13.05 - b} {XL -12.63 - b} {XR -12.63 - b}
-    {XR -11.52 - t} {TAIL -11.1} {XL -10.68 - t} {BL -9.52 - t} {BLB -9.1 - t}
+    {XR -11.52 - t} {TAIL -11.1} {XL -10.68 - t} {BL -9.94 - t} {BLB -9.1 - t}
 }
-# output latch
+# the top row's gate tracks out to the bitline columns; the bitline track
+# sits two pitches from the other bitline's
+foreach {net x y gate} {BL 0.21 -9.94 3.15 BLB 4.83 -9.1 1.89} {
+    via2 $net $x $y
+    hline $net $y [list $x $gate]
+}
+# output latch, laid out as the sense latch: QI and QN drains apart, each
+# gate pair joined in poly, and the QI and QN tracks three pitches apart
 rowpair $PN -17.9 -13.6 {
     {b 0 XSENSE_XSET_XMPA 0.5 0.13 QI OUTL VDD}
-    {b 1 XSENSE_XSET_XMPB 0.5 0.13 VDD QN QI}
-    {b 2 XSENSE_XRST_XMPB 0.5 0.13 QN QI VDD}
+    {b 1 XSENSE_XSET_XMPB 0.5 0.13 QI QN~ VDD}
+    {b 2 XSENSE_XRST_XMPB 0.5 0.13 VDD QI QN}
     {b 3 XSENSE_XRST_XMPA 0.5 0.13 VDD OUTR QN}
     {t 0 XSENSE_XSET_XMNA 0.4 0.13 QI OUTL MID1}
     {t 1 XSENSE_XSET_XMNB 0.4 0.13 MID1 QN VSS}
-    {t 2 XSENSE_XRST_XMNB 0.4 0.13 VSS QI MID2}
+    {t 2 XSENSE_XRST_XMNB 0.4 0.13 VSS QI~ MID2}
     {t 3 XSENSE_XRST_XMNA 0.4 0.13 MID2 OUTR QN}
 } {
-    {QI -16.2} {QN -15.78} {OUTL -15.36} {OUTR -14.94}
+    {QI -16.2} {OUTL -15.78} {OUTR -15.36} {QN -14.94}
 }
 # latch reset, tail and Q driver
 rowpair $NP -22.2 -17.9 {
@@ -554,7 +651,7 @@ rowpair $NP -22.2 -17.9 {
     {t 2 XSENSE_XQBUF1_XMP 0.5 0.13 VDD QI QD}
     {t 3 XSENSE_XQBUF2_XMP 1.0 0.13 VDD QD Q}
 } {
-    {TAIL -20.6} {QI -20.18} {OUTL -19.76} {QD -19.76} {OUTR -19.34} {SAE -18.92 all}
+    {TAIL -20.6} {OUTR -20.18} {OUTL -19.76} {QD -19.76} {QI -19.34} {SAE -18.92 all}
 }
 # data flip-flop: slave inverter, its keeper and the complement output
 rowpair $PN -26.5 -22.2 {
@@ -598,7 +695,7 @@ rowpair $PN -35.1 -30.8 {
 # supply slice over the array: three switches in a well on VNW
 
 rail VNW 54.4 2.4 0.45
-stack VNW 0.63 54.4
+stack VNW 2.31 54.4
 rowpair $SL 51.2 54.4 {
     {pin VCS 1.05 51.2} {pin VCS 3.99 51.2}
     {t 0 XSLICE_XMMAX 1.0 0.13 VMAX SMAX_B VCS}
@@ -609,10 +706,16 @@ rowpair $SL 51.2 54.4 {
     {SRET_B 53.43 all} {VRET 53.85 all}
 }
 
-# Metal4
+# Metal4 and Metal5
 foreach m $m4lines {
-    lassign $m n x y1 y2
-    vline m4 $n $x [list $y1 $y2]
+    lassign $m n x y1 y2 layer
+    if {$layer eq ""} {set layer m4}
+    vline $layer $n $x [list $y1 $y2]
+}
+# Metal5 VSS beside OUTL and OUTR, between them and DQB and DQ
+foreach {x y1 y2} {0.63 -19.76 -5.72 4.41 -20.18 -6.98} {
+    vline m5 VSS $x [list $y1 $y2]
+    via4 VSS $x [expr {($y1 + $y2) / 2}]
 }
 
 # ------------------------------------------------------------------

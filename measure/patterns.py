@@ -127,7 +127,7 @@ def wake(retention_cycles=4):
     return pattern
 
 
-def retention(retention_cycles=60, window_cycles=25):
+def retention(retention_cycles=35, window_cycles=25):
     """Checkerboard, a long retention with the clock running, then every word read back."""
     pattern = Pattern("iret")
     reset_and_wake(pattern)

@@ -52,8 +52,8 @@ XMRL12 RBL VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMRL13 RBL VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMRL14 RBL VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMRL15 RBL VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* bitline wire of the drawn column (extracted BL 18.8 fF)
-CRBL RBL VSS 19f
+* bitline wire of the drawn column (extracted BL 12.1 fF)
+CRBL RBL VSS 12f
 * replica precharge, as a data column
 XMRPCH RBL RPCH_B VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 

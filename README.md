@@ -84,6 +84,8 @@ Area is not reported yet, since no block is drawn. Only SIGNOFF PASS from `signo
 | Icarus Verilog 13 (`iverilog`, `vvp`, and ngspice's ivlng.so) | the controller in the benches and its testbench |
 | the IHP SG13G2 kit under `$PDK_ROOT` | models and standard cells |
 | Python 3 with NumPy and pytest | measurements and their tests |
+| Magic 8.3 | draws the column from the kit's device generators |
+| Python with the `klayout` module (`$PYTHON_EXE`, or `pip install klayout`) | the layout-rule measurement and the layout picture |
 
 ## Using it
 
@@ -92,7 +94,9 @@ Area is not reported yet, since no block is drawn. Only SIGNOFF PASS from `signo
 | `make typical` | builds the controller, then writes and reads the checkerboard and its inverse at VDD 1.1 V, 27 C, printing the errors, then the access time there |
 | `make test` | the controller's Icarus testbench and the measurement tests |
 | `make corners` | `signoff run` over every configuration in `signoff/` |
-| `make column` | not built yet: the drawn column; exits non-zero |
+| `make column` | draws dr_column with Magic (`layout/dr_column.tcl`), extracts it and runs DRC, LVS and extraction through `signoff`, then measures the latch-up tie distance and the wide-line spacings (`scripts/layout_rules.py`) |
+| `make crossings` | runs each block's shortest bench at the ten supply crossings and the passive crossings, two runs at a time, and writes `doc/crossings.md` (about 2 hours of CPU, not in CI) |
+| `make column-png` | redraws `doc/column_layout.png` from the layout |
 | `make model` | not built yet: the timed SystemVerilog model; exits non-zero |
 | `make flow` | not built yet: the controller through the OpenROAD flow; exits non-zero |
 
@@ -150,7 +154,8 @@ If your monitor cannot warn ahead of a VMAX fall, hold CE low for 4 cycles befor
 | `measure/` | measurements run after each bench |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | measurement tests and the controller's testbench |
-| `doc/` | design review and design notes |
+| `layout/` | the drawn column's Magic script |
+| `doc/` | design review, design notes, the supply crossings and the layout picture |
 
 ## Continuous integration
 

@@ -46,8 +46,21 @@ Three ports differ from the architecture's table, and nothing else of its meanin
 
 **VMAXOK rises far below the VMAX range.** VMAXOK compares VMAX with VDD, so at VDD 1.1 V it rose with VMAX at 0.93 V (ff_hot, fs_hot) and near 0.71 V at sf_cold, and on a slow VMAX ramp the controller left RESET and RDY rose while VMAX was hundreds of millivolts below 1.14 V. No comparator against VDD can tell 1.10 V from 1.14 V. Fix: the controller takes VMAX_GOOD, a power-good from the chip's supply monitor, ANDed with VMAX_OK before its synchroniser, and README.md states the monitor's contract (high only inside 1.14 to 1.26 V, low at least four cycles before VMAX leaves the range). benches/vmax_ramp.sp raises VMAX over 10 us with CE high and counts each access made with VMAX below 1.14 V: 0 at tt with the flag 200 ns after the ramp ends (`signoff sim ... vmax_ramp --corner tt`), and 3 in a copy of that run with the flag high from the start (run by hand with ngspice on the copied deck), so the bench sees an early access.
 
+**Drawn column's wires were two to ten times the estimates.** The first extraction of the drawn column gave BL 18.8 fF, BLB 17.6 fF and VCS 48 fF of wiring against estimates of 8, 8 and 5 fF. The full-height Metal2 bitline ran 0.22 um from a wordline stub in every cell (4.2 fF) and beside the VCS line, and in the periphery beside the OUTR line; VCS was mostly full-width Metal1 rails beside the VNW rails. Fix: bitlines on Metal4 in the array, shielded from each other by VNW and VDD lines and reached by short Metal2 pieces, straight Metal2 in the periphery, and one Metal2 VCS line with short rails: BL 12.1, BLB 12.3 and VCS 25.5 fF. The fifteen schematic columns, the replica bitline and the read-mismatch bench carry these figures (12, 12 and 26 fF; 12 fF on RBL), so that the replica still tracks a data bitline.
+
+**Reads of 1 failed at ss_cold after the bitline re-route.** The sense latch at VDD 0.8 V and -40 C only just regenerates. OUTR had carried 1.8 fF from the old BL line, and without it OUTL was 1.7 fF heavier, which flipped reads of 1 in the column bench. Fix: OUTL and OUTR on Metal5, balanced at 8.3 fF each.
+
+**Drawn sense amplifier slow to resolve.** With the extracted column as bit 0, the access bench at ss_cold and VDD 0.8 V gave 15.1 ns, against 10.7 ns for the schematic bits. The drawn StrongARM stalled with OUTL near 0.3 V and OUTR near 0.6 V for 4 ns. The layout coupled OUTL to OUTR (3.4 fF), DQ and DQB to XR and XL (1.7 fF each) and OUTR to XL (0.9 fF), so the falling side dragged the rising one down to where the cross-coupled pMOS barely conducts; a schematic copy of the read-mismatch bench with those couplings added failed every read of 1, while 8.3 fF to ground on each output cost only 0.1 ns. Raising the replica's k from 2 to 3 moved the figure only from 15.11 to 14.86 ns and was undone. Fix: the latch's drains take the outer columns and each gate pair is joined in poly; OUTL and OUTR run on Metal5 at the edges; DQ and DQB run on Metal5 behind VSS lines; VSS Metal4 lines flank XL and XR; the output latch is drawn the same way. Every cross-coupling is now below 0.5 fF, and the access time is 11.54 ns (`signoff sim ... access --corner ss_cold --at vdd=0.8`, with the selector of the previous commit). Bit 0 is still 0.9 ns behind the schematic bits, mostly in the output latch and the Q buffer, and SAE couples 1.0 fF to OUTL against 0.48 fF to OUTR.
+
 ## Simulation time
 
 One PSP device evaluation costs about 4.6 to 6 us on this machine, so one Newton iteration of the whole macro (3,005 devices in dr_macro, about 3,100 with the bench's cells) takes about 18 ms, and the operating point alone about 20 s. A 100-inverter chain with a wave always moving took 4 us per device evaluation at 10 time points per ns.
 
 The march at ss_cold, timed first as the plan asks, took 36 minutes in the CI run with seven other runs beside it, and 33 minutes at typical when it ran nearly alone with trtol at 1; its limit in the configuration is 100 minutes. The whole CI run took 80 minutes (4,803 s) on 8 cores, set by the five marches and the five startup runs, against the 30 minutes aimed at. The plan's table expected 15 minutes a march. The access runs took 4 to 8 minutes, readmm about 40 s a sample, and the DC margin runs about 1 s.
+
+**Read-mismatch bench time.** With the operating point and a 20 ps step a readmm run took 19 to 26 s of CPU. Starting from the defined state (uic) with a 50 ps maximum step halved it, but 60% of the time points still fell where nothing moves, before the read and after Q is latched. Fix: a 100 ps maximum step, with the error control resolving the read's edges, and a stop at 16.1 ns just after Q's sample: 8 to 10 s a run, with the split within 3.5% of the 20 ps run (hand runs of the run folder's deck with `rusage all`, tt and sf_cold, 3 seeds each).
+
+**Decoder bench time.** `tran 20p 330n` without a maximum step made ngspice use the 20 ps print step as one: 17,000 points and 61 s. Fix: `tran 50p 321n`, 29 s. 50 ps is the coarsest step that still resolves the previous row's select glitch at ss_cold.
+
+**Select glitch in the decoder bench at ss_cold.** The bench raises WLEN 1 ns after GCLK, before the predecode settles, so the previous row's SELB falls to 0.29 V for 0.5 ns; the shifter filters it and the wordline stays below 53 uV. In the macro WLEN comes after the replica's five-inverter start delay, which is longer; the margin there at ss_cold has not been measured.
+
