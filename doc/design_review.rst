@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of demandrail-sram was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by reading, with no simulation, and reported only faults that they could show. A second review of the plan added cases C1 to C3. Each case below is kept with the fix taken and the test or run that covers it. "Not run yet" names the row of ``signoff/pending`` that stands for it.
+The plan of demandrail-sram was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by reading, with no simulation, and reported only faults that they could show. A second review of the plan added cases C1 to C3, and a review of the first landed macro, read against its sign-off run, added cases L1 to L6. Each case below is kept with the fix taken and the test or run that covers it. "Not run yet" names the row of ``signoff/pending`` that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,33 @@ The plan of demandrail-sram was reviewed before design work by reviewers who had
      - fails in a chip
      - The model bench must run its blocks over a grid of VDD and temperature for each process, and also be compared with the whole-macro access at ss_cold, 0.8 V.
      - Not run yet: the model is not built (signoff/pending, model).
+   * - L1
+     - VMAXOK rises once VMAX is near the well rail, which is VDD before VMAX arrives: 0.93 V at VDD 1.1 V (ff_hot, fs_hot). On a 10 us VMAX ramp the controller leaves RESET and RDY rises while VMAX is far below 1.14 V, where the write margin no longer holds.
+     - fails in a chip
+     - The controller takes VMAX_GOOD, a power-good from the chip's supply monitor, ANDed with VMAX_OK before its synchroniser. README.md states the monitor's contract. The new comparator also puts VMAXOK within about 30 mV of VDD.
+     - Row ready_vmax_ramp (bench vmax_ramp: 10 us VMAX ramp with CE high, counts each access with VMAX below 1.14 V; 0 at tt, 3 in a copy with VMAX_GOOD high from the start). The controller's testbench and ctrl_io check that VMAX_GOOD low holds RESET and drops RDY.
+   * - L2
+     - VMAX removed with VDD up. The well follows the falling VMAX until a release a threshold below VDD, so VDD p+ nodes sit up to about 0.45 V forward, the VDD switches pass current into the VMAX pin, and VMAXOK stays high.
+     - fails in a chip
+     - Current comparators against a diode reference release the well 20 to 35 mV below the higher of VDD and VRET, and VMAXOK falls with it.
+     - Rows selector_vmax_removal_well (300 mV) and selector_vmax_removal_current (8 uA), bench vsel, every corner.
+   * - L3
+     - CI time. About 24 s a whole-macro cycle plus a 177 s operating point put the march at 48 to 79 minutes a corner and CI at 80 minutes, against a 40-minute bar.
+     - misses the CI target
+     - Benches start from the defined state without an operating point, integrate with trap at xmu 0.4, and the small benches and the retention settling were shortened (doc/design_notes.md, Simulation time).
+     - The CI run's wall time and CPU minutes in README.md.
+   * - L4
+     - Wordlines rise to 0.32 to 0.38 V while VDD ramps after VMAX, and the startup run stops with a time step too small at ss_cold and ff_hot.
+     - fails in a chip
+     - VWL follows VDD while the selector is not live, and the selector goes live only with VDD above VRET and both mode shifters at read.
+     - Row startup: met at tt, sf_cold and fs_hot in single runs; the runs at ss_cold and ff_hot still stop (signoff/pending, startup).
+   * - L5
+     - The well sits 0.32 V below VRET at sf_cold as VMAX goes down after VDD.
+     - fails in a chip
+     - The same comparators hand the well to VALT within tens of millivolts.
+     - Row selector_powerdown_well (bench vsel_powerdown), 181 to 192 mV at every corner.
+   * - L6
+     - The hold bench biases the bitlines at VDD while dr_colio ties them to VSS in retention.
+     - wrong measurement of a stretch row
+     - None needed: with the bitlines at VSS the hold margin is the same 182.3 mV at fs_hot, since the access device is off at WL = 0 either way.
+     - Row hold_margin as it stands.

@@ -75,6 +75,21 @@ The project's own rows:
 
 Area is not reported yet, since no block is drawn. Only SIGNOFF PASS from `signoff` means signed off, and the macro is not signed off: the rows marked open stand in `signoff/pending` with their reasons.
 
+## The drawn column
+
+Bit 0 of the macro is drawn: `layout/dr_column.tcl` places one dr_column (16 bitcells, each two mirrored half-cells; dr_colio; dr_sense with its input pair interdigitated between dummies; the dr_vslice) from the kit's device generators under the ordinary logic rules, and labels every port on metal in the top cell. signoff extracts it (capacitance only) and every whole-macro bench simulates the extracted netlist in bit 0, while bits 1 to 15 stay schematic with the drawn column's bitline and VCS wiring as loads (`dr_column_wired`). The fifteen schematic bits carry no wiring on the sense amplifier's inner nodes, so bit 0 is the slowest bit and sets the access time.
+
+![Drawn column](doc/column_layout.png)
+
+| Figure | Value | Source |
+|---|---|---|
+| Column area, bounding box | 476.4 um2 (5.27 um by 90.4 um) | `signoff extract signoff/column.toml dr_column`, drawn layout |
+| Bitline wiring, BL and BLB | 12.1 and 12.3 fF | the same extraction |
+| VCS wiring | 25.5 fF | the same extraction |
+| Macro area, estimate | about 12,000 um2 | 16 columns side by side (7,622 um2) plus an allowance of 60% for the row decoder, replica column, selector and controller pins, which are not drawn; an estimate, not a layout |
+
+`signoff/column.toml` holds the drawn column alone to its row column_read_write (bench `benches/column.sp`: both values written and read in the farthest and the nearest cell, with the decoder, replica timing and selector driving it as in the macro) at every corner, and plants a layout slip (`tests/faults/layout_slip.patch`) that LVS must catch.
+
 ## What you need
 
 | Tool | Used for |

@@ -40,9 +40,17 @@ Three ports differ from the architecture's table, and nothing else of its meanin
 
 **VCS stranded above the well at power-down.** When VDD went, all three switches opened with VCS at VMAX, and the well then fell below VCS as VMAX went. Fix: while the selector is not live, the retention switch turns on after the read and write switches are off, so VCS sits on VRET, the lowest rail.
 
-**Well below VRET while VMAX falls (open).** The well follows a falling VMAX until its switch nearly turns off, and the hand-over trips a threshold below VRET, so the well sits 0.29 V (tt) to 0.32 V (sf_cold) below VRET in benches/vsel_powerdown.sp, against the 0.3 V bound. A comparator without a threshold offset and without static bias current was not found. The row selector_powerdown_well holds it, and it stays open in signoff/pending where it misses.
+**Well taken early and released late.** The first selector compared VMAX with the well rail by a device's threshold, so it took the well 75 to 190 mV before VMAX reached the rail it replaced and let it go a threshold late: with VMAX removed under VDD the well followed VMAX down until p+ nodes were 431 mV (ff_hot), 450 mV (fs_hot) and 324 mV (sf_cold) above it, VDD drove up to 209 uA into the VMAX pin, and at power-down the well sat 320 mV below VRET at sf_cold (row selector_powerdown_well). Attempts: (1) a matched pair of 1 um by 1 um pMOS against VALT with 10 um VRET-gated sinks, which drew 1.9 uA at ff_hot, took the well 4 to 8 ns late because the long sinks in triode loaded the comparator node, and still left the well 309 mV below VRET at sf_cold; (2) ratios set by device width or length, which failed because a 0.15 um nMOS carried the same current as a 0.3 um one; (3) four pMOS copies of a diode reference that sits below the higher of VDD and VRET, against short mirror sinks, with every ratio a count of equal devices. Fix: the third, about 0.09 uA a branch. The selector bench now gives 53 to 96 mV of well forward bias and 0.84 to 1.38 uA into the VMAX pin as VMAX goes (rows selector_vmax_removal_well and selector_vmax_removal_current), and the power-down well is 181 to 192 mV (all five corners, schematic).
 
-**Wordlines rise while VDD ramps after VMAX (open).** In the startup bench every wordline reached 0.32 to 0.38 V at tt, sf_cold and fs_hot while VDD ramped up with VMAX already present. VWL follows VDD as soon as the selector is live, before the row shifters' inputs have settled, so the drivers lift every wordline for a moment. The fix to try is a delay of VWL's connection until the decoder has settled, or a VDD-present pull-down on the shifters' outputs. At ss_cold and ff_hot the same bench also stopped with "timestep too small" as VMAX rose after VDD (1.234 us), which is not yet understood. The row startup stays open in signoff/pending.
+**Comparator bias undid its own take.** On slow ramps the raised bias that speeds the comparator while VDD is absent switched off at the take and undid it, and the time step collapsed. Fix: the raise fades slowly, through a MIM capacitor on its enable.
+
+**VALT stuck at power-up.** With VRET alone at sf_cold the alternative rail VALT sat at 0.35 V and drew 117 uA. Fix: its VRET path is on by default, and a second comparator counts VDD as present only about 25 mV above VRET.
+
+**Take missed at fs_hot.** With a take offset of 20 to 60 mV, VMAX 1.14 V against VDD 1.1 V never took the well. Fix: equal device counts at the take.
+
+**Wordlines rise while VDD ramps after VMAX.** In the startup bench every wordline reached 0.32 to 0.38 V at tt, sf_cold and fs_hot: VWL stepped from 0 to VDD as soon as the selector went live, under row shifters that had not settled. Fix: VWL follows VDD through a 1 um pMOS while the selector is not live, and the selector goes live only with VDD 25 mV above VRET and both mode shifters at read. The startup bench then gives 0 faults at tt, sf_cold and fs_hot, with wordlines at 0.24 V or less.
+
+**Startup run stops at ss_cold and ff_hot (open).** Three attempts: (1) with gear integration and an operating point, the first selector stopped at 1.234 us at both corners as VMAX rose after VDD; (2) with trap integration and xmu 0.4, the new selector runs to the end at tt, sf_cold and fs_hot, but stops at 454.6 ns at ss_cold, also with the previous selector, where the drawn column's sense amplifier and data flip-flop resolve, and at ff_hot at 1.2395 us while VMAX takes the well; (3) without xmu the ss_cold stop goes away, but the run stalls near 455 ns at sf_cold and ff_hot with the drawn column. The row startup stays in signoff/pending.
 
 **VMAXOK rises far below the VMAX range.** VMAXOK compares VMAX with VDD, so at VDD 1.1 V it rose with VMAX at 0.93 V (ff_hot, fs_hot) and near 0.71 V at sf_cold, and on a slow VMAX ramp the controller left RESET and RDY rose while VMAX was hundreds of millivolts below 1.14 V. No comparator against VDD can tell 1.10 V from 1.14 V. Fix: the controller takes VMAX_GOOD, a power-good from the chip's supply monitor, ANDed with VMAX_OK before its synchroniser, and README.md states the monitor's contract (high only inside 1.14 to 1.26 V, low at least four cycles before VMAX leaves the range). benches/vmax_ramp.sp raises VMAX over 10 us with CE high and counts each access made with VMAX below 1.14 V: 0 at tt with the flag 200 ns after the ramp ends (`signoff sim ... vmax_ramp --corner tt`), and 3 in a copy of that run with the flag high from the start (run by hand with ngspice on the copied deck), so the bench sees an early access.
 
@@ -57,6 +65,18 @@ Three ports differ from the architecture's table, and nothing else of its meanin
 One PSP device evaluation costs about 4.6 to 6 us on this machine, so one Newton iteration of the whole macro (3,005 devices in dr_macro, about 3,100 with the bench's cells) takes about 18 ms, and the operating point alone about 20 s. A 100-inverter chain with a wave always moving took 4 us per device evaluation at 10 time points per ns.
 
 The march at ss_cold, timed first as the plan asks, took 36 minutes in the CI run with seven other runs beside it, and 33 minutes at typical when it ran nearly alone with trtol at 1; its limit in the configuration is 100 minutes. The whole CI run took 80 minutes (4,803 s) on 8 cores, set by the five marches and the five startup runs, against the 30 minutes aimed at. The plan's table expected 15 minutes a march. The access runs took 4 to 8 minutes, readmm about 40 s a sample, and the DC margin runs about 1 s.
+
+The steps below were each measured with ngspice's `rusage all` (or `/usr/bin/time` around `signoff sim`) on this 8-core machine with two to six other runs beside it. None removes a corner, sample, word, bit or read, or loosens a settling criterion.
+
+| Step | Run | Before | After |
+|---|---|---|---|
+| start from benches/state.inc with `uic`, no operating point | access, ss_cold, VDD 0.8 V | 305 s (gear, operating point) | 207 s (gear) |
+| trapezoidal integration | the same | 207 s | 140 s, 1,617 points, 349 rejected; tacc 10.399 ns against 10.447 ns |
+| xmu 0.4 with trapezoidal integration (the plain method stopped the march at ss_cold at 314.7 ns with "timestep too small", while row 10's shifter node X flipped at 3 V/ns) | march, ss_cold, to 320 ns | 383 s with gear: 3,325 accepted and 1,225 rejected points, 17,823 iterations | 311 s: 2,439 accepted and 803 rejected points, 14,091 iterations |
+| the whole march with both | march, ss_cold | 48 to 79 minutes a corner in the last CI | 1,436 s of CPU, 24 minutes wall, 0 errors |
+| retention settling cut from 35 to 10 cycles: VCS and both bitlines moved less than 0.001 mV/us over the 25-cycle window at ff_hot, against the 1 mV/us bound, which stays | iret, ff_hot | 978 s of CPU for 100 cycles, 4.29 uA | 75 cycles |
+
+Setting ngspice's trtol back to 7 (`xtrtol`) was tried again and refused: the access time moved by 4.4%. XSPICE therefore still holds trtol at 1, which is most of the rejected points.
 
 **Read-mismatch bench time.** With the operating point and a 20 ps step a readmm run took 19 to 26 s of CPU. Starting from the defined state (uic) with a 50 ps maximum step halved it, but 60% of the time points still fell where nothing moves, before the read and after Q is latched. Fix: a 100 ps maximum step, with the error control resolving the read's edges, and a stop at 16.1 ns just after Q's sample: 8 to 10 s a run, with the split within 3.5% of the 20 ps run (hand runs of the run folder's deck with `rusage all`, tt and sf_cold, 3 seeds each).
 
