@@ -11,6 +11,10 @@ XMNX X SEL VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 XMNY Y SELB VSS VSS sg13_lv_nmos w=1.0u l=0.13u
 XMPX X Y VWL VNW sg13_lv_pmos w=0.15u l=0.2u
 XMPY Y X VWL VNW sg13_lv_pmos w=0.15u l=0.2u
+* shifter wiring, estimated: with device capacitance alone Newton failed at
+* ss_cold as X flipped under a write wordline
+CX X VSS 1f
+CY Y VSS 1f
 
 * driver: about 28 fF of wordline in 0.5 ns at ss_cold
 XMPWL WL X VWL VNW sg13_lv_pmos w=1.2u l=0.13u

@@ -52,6 +52,8 @@ Three ports differ from the architecture's table, and nothing else of its meanin
 
 **Startup run stops at ss_cold and ff_hot (open).** Three attempts: (1) with gear integration and an operating point, the first selector stopped at 1.234 us at both corners as VMAX rose after VDD; (2) with trap integration and xmu 0.4, the new selector runs to the end at tt, sf_cold and fs_hot, but stops at 454.6 ns at ss_cold, also with the previous selector, where the drawn column's sense amplifier and data flip-flop resolve, and at ff_hot at 1.2395 us while VMAX takes the well; (3) without xmu the ss_cold stop goes away, but the run stalls near 455 ns at sf_cold and ff_hot with the drawn column. The row startup stays in signoff/pending.
 
+**March stopped at ss_cold under a write wordline.** With the drawn column in bit 0 the march at ss_cold stopped with "timestep too small, cause unrecorded" at 574.67 ns, 4.7 ns into the write of word 3, as the level shifters of row 3 and of the replica row flipped (X fell from 1.154 V, 14 mV above VWL, at 1.6 V/ns). A copy saving every node from 555 ns showed nothing else moving that fast. The stop came at the same instant with itl4 = 50, at 294.6 ns (the write of word 9, the same point of its cycle) with xmu 0.25, and not at all with gear integration, which took 25% longer per nanosecond (995 s to 600 ns against 765 s to 575 ns). Cause: the shifter's X and Y nodes carried device capacitance alone, and Newton did not converge there even at a 1e-21 s step. Fix: 1 fF of estimated wiring on X and Y of every row's shifter, which a drawn shifter has anyway; a copy of the run went through 620 ns with trap integration in 804 s (hand runs of the run folder's deck with `rusage all`). The decoder bench still selects every address alone at all five corners.
+
 **VMAXOK rises far below the VMAX range.** VMAXOK compares VMAX with VDD, so at VDD 1.1 V it rose with VMAX at 0.93 V (ff_hot, fs_hot) and near 0.71 V at sf_cold, and on a slow VMAX ramp the controller left RESET and RDY rose while VMAX was hundreds of millivolts below 1.14 V. No comparator against VDD can tell 1.10 V from 1.14 V. Fix: the controller takes VMAX_GOOD, a power-good from the chip's supply monitor, ANDed with VMAX_OK before its synchroniser, and README.md states the monitor's contract (high only inside 1.14 to 1.26 V, low at least four cycles before VMAX leaves the range). benches/vmax_ramp.sp raises VMAX over 10 us with CE high and counts each access made with VMAX below 1.14 V: 0 at tt with the flag 200 ns after the ramp ends (`signoff sim ... vmax_ramp --corner tt`), and 3 in a copy of that run with the flag high from the start (run by hand with ngspice on the copied deck), so the bench sees an early access.
 
 **Drawn column's wires were two to ten times the estimates.** The first extraction of the drawn column gave BL 18.8 fF, BLB 17.6 fF and VCS 48 fF of wiring against estimates of 8, 8 and 5 fF. The full-height Metal2 bitline ran 0.22 um from a wordline stub in every cell (4.2 fF) and beside the VCS line, and in the periphery beside the OUTR line; VCS was mostly full-width Metal1 rails beside the VNW rails. Fix: bitlines on Metal4 in the array, shielded from each other by VNW and VDD lines and reached by short Metal2 pieces, straight Metal2 in the periphery, and one Metal2 VCS line with short rails: BL 12.1, BLB 12.3 and VCS 25.5 fF. The fifteen schematic columns, the replica bitline and the read-mismatch bench carry these figures (12, 12 and 26 fF; 12 fF on RBL), so that the replica still tracks a data bitline.
@@ -75,6 +77,8 @@ The steps below were each measured with ngspice's `rusage all` (or `/usr/bin/tim
 | xmu 0.4 with trapezoidal integration (the plain method stopped the march at ss_cold at 314.7 ns with "timestep too small", while row 10's shifter node X flipped at 3 V/ns) | march, ss_cold, to 320 ns | 383 s with gear: 3,325 accepted and 1,225 rejected points, 17,823 iterations | 311 s: 2,439 accepted and 803 rejected points, 14,091 iterations |
 | the whole march with both | march, ss_cold | 48 to 79 minutes a corner in the last CI | 1,436 s of CPU, 24 minutes wall, 0 errors |
 | retention settling cut from 35 to 10 cycles: VCS and both bitlines moved less than 0.001 mV/us over the 25-cycle window at ff_hot, against the 1 mV/us bound, which stays | iret, ff_hot | 978 s of CPU for 100 cycles, 4.29 uA | 75 cycles |
+
+Splitting the march into four parts side by side, each starting from reset with the array set to what the parts before it wrote, was built and dropped: the writes of each part were then read only through the next part's initial values, so a failed write went unseen. Closing each part with a read of all sixteen words keeps every write checked but makes the longest part 38 cycles against 70, and the whole march 114 cycles, which costs more CPU than it saves in wall time.
 
 Setting ngspice's trtol back to 7 (`xtrtol`) was tried again and refused: the access time moved by 4.4%. XSPICE therefore still holds trtol at 1, which is most of the rejected points.
 
