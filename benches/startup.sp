@@ -5,6 +5,10 @@ startup: power-up in each order of VDD and VMAX, reset, then a write and a read
 .include state_powerup.inc
 .include stimulus/startup.inc
 
+* Gear integration for this deck alone: with trap the MOS models stopped it
+* with a time step too small at four corners as the rails came and went.
+.option method=gear
+
 * One run holds both orders, since the controller's Icarus process cannot be
 * restarted by a reset: VMAX before VDD, both rails down again, then VDD
 * before VMAX with reset released while VMAX is still absent.

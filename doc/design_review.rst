@@ -96,7 +96,7 @@ The plan of demandrail-sram was reviewed before design work by reviewers who had
      - Wordlines rise to 0.32 to 0.38 V while VDD ramps after VMAX, and the startup run stops with a time step too small at ss_cold and ff_hot.
      - fails in a chip
      - VWL follows VDD while the selector is not live, and the selector goes live only with VDD above VRET and both mode shifters at read.
-     - Row startup: met at tt, sf_cold and fs_hot in single runs; the runs at ss_cold and ff_hot still stop (signoff/pending, startup).
+     - Row startup, met at every corner with the startup deck on gear integration (doc/design_notes.md, Startup run stopped at four corners).
    * - L5
      - The well sits 0.32 V below VRET at sf_cold as VMAX goes down after VDD.
      - fails in a chip

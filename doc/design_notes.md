@@ -50,11 +50,13 @@ Three ports differ from the architecture's table, and nothing else of its meanin
 
 **Wordlines rise while VDD ramps after VMAX.** In the startup bench every wordline reached 0.32 to 0.38 V at tt, sf_cold and fs_hot: VWL stepped from 0 to VDD as soon as the selector went live, under row shifters that had not settled. Fix: VWL follows VDD through a 1 um pMOS while the selector is not live, and the selector goes live only with VDD 25 mV above VRET and both mode shifters at read. The startup bench then gives 0 faults at tt, sf_cold and fs_hot, with wordlines at 0.24 V or less.
 
-**Startup run stops at ss_cold and ff_hot (open).** Three attempts: (1) with gear integration and an operating point, the first selector stopped at 1.234 us at both corners as VMAX rose after VDD; (2) with trap integration and xmu 0.4, the new selector runs to the end at tt, sf_cold and fs_hot, but stops at 454.6 ns at ss_cold, also with the previous selector, where the drawn column's sense amplifier and data flip-flop resolve, and at ff_hot at 1.2395 us while VMAX takes the well; (3) without xmu the ss_cold stop goes away, but the run stalls near 455 ns at sf_cold and ff_hot with the drawn column. The row startup stays in signoff/pending.
+**Startup run stopped at four corners.** With trap integration the startup run stopped with "timestep too small, cause unrecorded" at ss_cold (454.6 ns) and sf_cold (456.8 ns), where the drawn column's sense amplifier and data flip-flop resolve as VDD comes up, and at ff_hot (1.2395 us) and fs_hot (1.2451 us) while VMAX takes the well after VDD (CI run of e0afcef). Attempts: (1) gear integration with the first selector stopped at 1.234 us at ss_cold and ff_hot as VMAX rose after VDD; (2) trap at xmu 0.4 with the new selector ran to the end at tt, sf_cold and fs_hot only; (3) trap without xmu moved the stops to sf_cold and ff_hot; (4) gear integration with the new selector, the drawn column and the estimated shifter wiring. Fix: the fourth; the startup deck alone sets `.option method=gear` after the corner's header. It gives 0 faults at all five corners (`signoff sim signoff/demandrail.toml startup`, 534 s wall for the five runs side by side), with wordlines at 0.17 V at most (ss_cold) before each first access.
 
 **March stopped at ss_cold under a write wordline.** With the drawn column in bit 0 the march at ss_cold stopped with "timestep too small, cause unrecorded" at 574.67 ns, 4.7 ns into the write of word 3, as the level shifters of row 3 and of the replica row flipped (X fell from 1.154 V, 14 mV above VWL, at 1.6 V/ns). A copy saving every node from 555 ns showed nothing else moving that fast. The stop came at the same instant with itl4 = 50, at 294.6 ns (the write of word 9, the same point of its cycle) with xmu 0.25, and not at all with gear integration, which took 25% longer per nanosecond (995 s to 600 ns against 765 s to 575 ns). Cause: the shifter's X and Y nodes carried device capacitance alone, and Newton did not converge there even at a 1e-21 s step. Fix: 1 fF of estimated wiring on X and Y of every row's shifter, which a drawn shifter has anyway; a copy of the run went through 620 ns with trap integration in 804 s (hand runs of the run folder's deck with `rusage all`). The decoder bench still selects every address alone at all five corners.
 
 **VMAXOK rises far below the VMAX range.** VMAXOK compares VMAX with VDD, so at VDD 1.1 V it rose with VMAX at 0.93 V (ff_hot, fs_hot) and near 0.71 V at sf_cold, and on a slow VMAX ramp the controller left RESET and RDY rose while VMAX was hundreds of millivolts below 1.14 V. No comparator against VDD can tell 1.10 V from 1.14 V. Fix: the controller takes VMAX_GOOD, a power-good from the chip's supply monitor, ANDed with VMAX_OK before its synchroniser, and README.md states the monitor's contract (high only inside 1.14 to 1.26 V, low at least four cycles before VMAX leaves the range). benches/vmax_ramp.sp raises VMAX over 10 us with CE high and counts each access made with VMAX below 1.14 V: 0 at tt with the flag 200 ns after the ramp ends (`signoff sim ... vmax_ramp --corner tt`), and 3 in a copy of that run with the flag high from the start (run by hand with ngspice on the copied deck), so the bench sees an early access.
+
+**Slow-ramp bench counted a settled VMAX as below its range.** In the CI run of e0afcef the bench vmax_ramp counted all 137 accesses as faults at ss_cold and fs_hot, the corners whose VMAX is 1.14 V itself: the settled pin read a rounding below 1.14 V. Fix: the bound sits 0.1 mV under 1.14 V, which the ramp crosses in 0.9 ns; ss_cold then gives 0 of 137 (`signoff sim ... vmax_ramp --corner ss_cold`). A maximum step of 2 ns in place of the 0.2 ns print step halved the run at ss_cold with the same figures, but at tt VMAXOK never rose and the run made no access, so the step stays at 0.2 ns.
 
 **Drawn column's wires were two to ten times the estimates.** The first extraction of the drawn column gave BL 18.8 fF, BLB 17.6 fF and VCS 48 fF of wiring against estimates of 8, 8 and 5 fF. The full-height Metal2 bitline ran 0.22 um from a wordline stub in every cell (4.2 fF) and beside the VCS line, and in the periphery beside the OUTR line; VCS was mostly full-width Metal1 rails beside the VNW rails. Fix: bitlines on Metal4 in the array, shielded from each other by VNW and VDD lines and reached by short Metal2 pieces, straight Metal2 in the periphery, and one Metal2 VCS line with short rails: BL 12.1, BLB 12.3 and VCS 25.5 fF. The fifteen schematic columns, the replica bitline and the read-mismatch bench carry these figures (12, 12 and 26 fF; 12 fF on RBL), so that the replica still tracks a data bitline.
 
