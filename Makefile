@@ -75,9 +75,27 @@ column-png: column-layout
 crossings: all
 	$(PYTHON) scripts/crossings.py
 
-model flow:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+# timed model: its self-check on the test tables, then the controller's
+# bench around it with each corner's tables of the last CI run
+MODEL_TABLES := $(wildcard model/tables/dr_macro_*.tab)
+
+model:
+	@test -n "$(MODEL_TABLES)" || { echo "make model: no tables in model/tables" >&2; exit 1; }
+	@mkdir -p build/model
+	iverilog -g2012 -s dr_macro_model_tb -o build/model/dr_macro_model_tb.vvp model/dr_macro_model.sv tests/model/dr_macro_model_tb.sv
+	vvp -n build/model/dr_macro_model_tb.vvp +tables=tests/cases/model/grid.tab | tee build/model/self_check.log
+	@grep -q "^failures = 0$$" build/model/self_check.log
+	@for tables in $(MODEL_TABLES); do \
+	  corner=$$(basename $$tables .tab); \
+	  echo "logic bench with $$tables"; \
+	  SIGNOFF_DIR=build/model/$$corner bash scripts/logic_bench.sh $$tables | tail -1 | tee build/model/$$corner.result; \
+	  grep -q "^failures = 0$$" build/model/$$corner.result || exit 1; \
+	done
+
+# controller through the kit's OpenROAD flow, with its violations and slack
+flow:
+	bash flow/run_flow.sh
+	$(PYTHON) measure/flow_report.py
 
 clean:
 	rm -rf build

@@ -95,10 +95,10 @@ meas tran rdy_rewoken find v(rdy) at=321.5n
 meas tran ena_read find v(ena) at=335n
 let fails = fails + (ret_left gt low) + (rdy_rewoken lt high) + (ena_read lt high)
 
-* VMAX_GOOD low at 345 ns: seen at 370 ns, RESET at the 390 ns rise
-meas tran rdy_unseen find v(rdy) at=388n
-meas tran rdy_dropped find v(rdy) at=392n
-meas tran ena_dropped find v(ena) at=395n
+* VMAX_GOOD low at 345 ns: seen and RDY low at the 370 ns rise
+meas tran rdy_unseen find v(rdy) at=368n
+meas tran rdy_dropped find v(rdy) at=372n
+meas tran ena_dropped find v(ena) at=375n
 let fails = fails + (rdy_unseen lt high) + (rdy_dropped gt low) + (ena_dropped gt low)
 
 echo "ctrl_failures = $&fails"

@@ -22,6 +22,8 @@ xcell bl blb wl vcs vnw 0 dr_bitcell
 .csparam margintop={vmax}
 
 .control
+set wr_singlescale
+set wr_vecnames
 let sides = 0
 let measured = 0
 let worst = 1e3
@@ -32,6 +34,13 @@ while sides lt 2
     reset
   end
   dc vword 0 $&sweepend 0.001
+
+  * curves of this side into the run folder
+  if sides eq 0
+    wrdata wm_curves_side0.txt v(xcell.q) v(xcell.qb)
+  else
+    wrdata wm_curves_side1.txt v(xcell.q) v(xcell.qb)
+  end
 
   * points before the flip
   * Use gt, never >, which nutmeg reads as a redirection into a file.

@@ -45,7 +45,7 @@ module dr_ctrl #(
             vmax_meta <= 1'b0;
             vmax_seen <= 1'b0;
         end else begin
-            // both flags: VMAXOK says VMAX is above VDD, VMAX_GOOD from
+            // both flags: VMAX_OK says VMAX is above VDD, VMAX_GOOD from
             // the chip's supply monitor says it is inside 1.14 to 1.26 V
             vmax_meta <= VMAX_OK & VMAX_GOOD;
             vmax_seen <= vmax_meta;
@@ -90,10 +90,12 @@ module dr_ctrl #(
             RET <= (state_next == RETENTION);
     end
 
-    // RDY as two flops on opposite edges
+    // RDY as two flops on opposite edges, gated by the synchronised flag
     // The rising-edge half drops RDY at the edge that enters RESET or
     // RETENTION, and the falling-edge half raises it inside the last WAKE
-    // cycle. Only one input of the AND moves at each edge, so RDY is glitch-free.
+    // cycle. The flag drops RDY one edge before RESET, at the same edge that
+    // stops writes, so no access is granted without its WR. Inputs of the
+    // AND that move at the same edge all fall, so RDY is glitch-free.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N)
             ready_rise <= 1'b0;
@@ -108,7 +110,7 @@ module dr_ctrl #(
             ready_fall <= (state == READY) || (state == WAKE && wake_count == LAST_WAKE);
     end
 
-    assign RDY = ready_rise & ready_fall;
+    assign RDY = ready_rise & ready_fall & vmax_seen;
 
     // access enable, latched by the macro while CLK is low
     assign ENA = CE & RDY;
@@ -116,8 +118,8 @@ module dr_ctrl #(
     // WR as toggle flops on opposite edges
     // A write cycle flips the rising-edge toggle, and the falling edge copies
     // it, so their XOR is high from CLK rise to CLK fall and never pulses in
-    // a read. A write is refused once VMAX has dropped.
-    assign write_cycle = CE && WE && RDY && vmax_seen;
+    // a read. RDY already carries the VMAX flag.
+    assign write_cycle = CE && WE && RDY;
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N)

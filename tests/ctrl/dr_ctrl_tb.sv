@@ -196,15 +196,16 @@ module dr_ctrl_tb;
         wait_until(375);
         check(WR === 1'b1 && WR_3 === 1'b1, "WR high in the first write after wake");
 
-        // keep writing while VMAX_OK falls at 405 ns: seen at 430 ns, RESET at 450 ns
+        // keep writing while VMAX_OK falls at 405 ns: seen and RDY low at 430 ns, RESET at 450 ns
         set_inputs(385, 1'b1, 1'b1, 1'b0);
         $display("dr_ctrl_tb: VMAX_OK loss");
         wait_until(405);
         VMAX_OK = 1'b0;
-        wait_until(449);
+        wait_until(429);
         check(RDY === 1'b1, "RDY still high before the synchroniser has seen VMAX_OK low");
+        wait_until(431);
+        check_time(rdy_fall_time, 430, "RDY falls at the second CLK rise after VMAX_OK falls");
         wait_until(451);
-        check_time(rdy_fall_time, 450, "RDY falls at the third CLK rise after VMAX_OK falls");
         check(all_low(), "outputs 0 back in RESET");
         check_time(wr_rise_time, 430, "last write before RESET");
 
@@ -238,13 +239,14 @@ module dr_ctrl_tb;
         wait_until(701);
         check_time(rdy_rise_time, 700, "RDY rises after VMAX_GOOD rises");
 
-        // VMAX_GOOD falls at 725 ns: seen at 750 ns, RESET at 770 ns
+        // VMAX_GOOD falls at 725 ns: seen and RDY low at 750 ns, RESET at 770 ns
         wait_until(725);
         VMAX_GOOD = 1'b0;
-        wait_until(769);
+        wait_until(749);
         check(RDY === 1'b1, "RDY still high before the synchroniser has seen VMAX_GOOD low");
+        wait_until(751);
+        check_time(rdy_fall_time, 750, "RDY falls at the second CLK rise after VMAX_GOOD falls");
         wait_until(771);
-        check_time(rdy_fall_time, 770, "RDY falls at the third CLK rise after VMAX_GOOD falls");
         check(all_low(), "outputs 0 back in RESET after VMAX_GOOD falls");
 
         check(unknowns == 0, $sformatf("no unknown output after reset was asserted (%0d seen)", unknowns));

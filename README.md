@@ -89,6 +89,21 @@ Bit 0 of the macro is drawn: `layout/dr_column.tcl` places one dr_column (16 bit
 
 `signoff/column.toml` holds the drawn column alone to its row column_read_write (bench `benches/column.sp`: both values written and read in the farthest and the nearest cell, with the decoder, replica timing and selector driving it as in the macro) at every corner, and plants a layout slip (`tests/faults/layout_slip.patch`) that LVS must catch.
 
+## The controller through the flow
+
+`make flow` takes dr_ctrl through the kit's stock OpenROAD flow (`flow/run_flow.sh`, configuration `flow/config.mk`, constraints `flow/dr_ctrl.sdc`): a 5 ns clock, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners both repaired, a 5% early and late derate on cells and wires, routed, then the kit's KLayout DRC on the final GDS and the worst slack of each corner on the final layout and its SPEF. `measure/flow_report.py` reads the reports and prints the figures of rows flow_violations and flow_slack.
+
+| Figure | Value |
+|---|---|
+| violations: detailed route, KLayout DRC, antenna | 0, 0, 0 |
+| worst slack | 0.122 ns, hold at the fast corner |
+| setup slack, slow corner | 0.360 ns |
+| cell area | 816 um2 (synthesis), on a 15% utilised floorplan so that the platform's TopMetal1 straps fit |
+
+These come from `signoff sim signoff/demandrail.toml flow --corner tt` on 2026-12-24.
+
+The kit's Liberty covers 1.08 to 1.32 V, so no timing run covers the controller at VDD 0.8 V. The macro's cycle at 0.8 V is 20 ns, four times the 5 ns that the flow closes at 1.08 V, and every path of the controller (the half-cycle paths into the CLK-fall flop too) scales with the period. A chain of fanout-of-4 kit inverters on slow models (`benches/ctrl_derate.sp`, run by hand) is 2.27 times slower at 0.8 V and 125 C and 3.25 times slower at 0.8 V and -40 C than at the slow Liberty point, so the slow corner's worst path (4.64 ns of the 5 ns, budgets and derate included) would take about 15.1 ns of the 20 ns, if the controller's paths slow down as that chain does. Wire delay and the input and output budgets of your chip at 0.8 V are not covered; time them with your own low-voltage views if you have them. The whole-macro benches run the controller as its RTL through d_cosim with kit output cells, so the synthesised gates' delay is not in their figures either.
+
 ## What you need
 
 | Tool | Used for |
@@ -97,8 +112,9 @@ Bit 0 of the macro is drawn: `layout/dr_column.tcl` places one dr_column (16 bit
 | ngspice 45 with OSDI and XSPICE d_cosim | every bench |
 | Icarus Verilog 13 (`iverilog`, `vvp`, and ngspice's ivlng.so) | the controller in the benches and its testbench |
 | the IHP SG13G2 kit under `$PDK_ROOT` | models and standard cells |
-| Python 3 with NumPy and pytest | measurements and their tests |
+| Python 3 with NumPy, pytest and Matplotlib | measurements, their tests and the datasheet plots |
 | Magic 8.3 | draws the column from the kit's device generators |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys, OpenROAD and KLayout | the controller's flow |
 | Python with the `klayout` module (`$PYTHON_EXE`, or `pip install klayout`) | the layout-rule measurement and the layout picture |
 
 ## Using it
@@ -111,8 +127,8 @@ Bit 0 of the macro is drawn: `layout/dr_column.tcl` places one dr_column (16 bit
 | `make column` | draws dr_column with Magic (`layout/dr_column.tcl`), extracts it and runs DRC, LVS and extraction through `signoff`, then measures the latch-up tie distance and the wide-line spacings (`scripts/layout_rules.py`) |
 | `make crossings` | runs each block's shortest bench at the ten supply crossings and the passive crossings, two runs at a time, and writes `doc/crossings.md` (about 2 hours of CPU, not in CI) |
 | `make column-png` | redraws `doc/column_layout.png` from the layout |
-| `make model` | not built yet: the timed SystemVerilog model; exits non-zero |
-| `make flow` | not built yet: the controller through the OpenROAD flow; exits non-zero |
+| `make model` | checks the timed model against its test tables, then runs the controller's logic bench around the model with each corner's committed tables |
+| `make flow` | the controller through the OpenROAD flow, then prints its violations and worst slack (about 1 minute on 2 cores) |
 
 `make typical` and `make test` need no other set-up. A whole-macro bench takes minutes: the march took 33 minutes at typical and 36 minutes at ss_cold on a loaded 8-core machine, since ngspice spends about 18 ms on each Newton iteration of the macro's 3,000 PSP devices.
 
@@ -154,7 +170,7 @@ VMAXOK compares VMAX with VDD, so it can tell that VMAX is present but not that 
 |---|---|
 | rises | only once VMAX is inside 1.14 to 1.26 V |
 | stays high | only while VMAX stays inside that range |
-| falls | at least 4 CLK cycles before VMAX leaves its range, so that RDY falls (third CLK rise after VMAX_GOOD falls) before the last access |
+| falls | at least 4 CLK cycles before VMAX leaves its range, so that RDY falls (second CLK rise after VMAX_GOOD falls) before the last access |
 
 If your monitor cannot warn ahead of a VMAX fall, hold CE low for 4 cycles before you lower VMAX. The bench `benches/vmax_ramp.sp` raises VMAX over 10 us with CE high and counts every access made with VMAX below 1.14 V (row ready_vmax_ramp).
 

@@ -64,6 +64,10 @@ Three ports differ from the architecture's table, and nothing else of its meanin
 
 **Drawn sense amplifier slow to resolve.** With the extracted column as bit 0, the access bench at ss_cold and VDD 0.8 V gave 15.1 ns, against 10.7 ns for the schematic bits. The drawn StrongARM stalled with OUTL near 0.3 V and OUTR near 0.6 V for 4 ns. The layout coupled OUTL to OUTR (3.4 fF), DQ and DQB to XR and XL (1.7 fF each) and OUTR to XL (0.9 fF), so the falling side dragged the rising one down to where the cross-coupled pMOS barely conducts; a schematic copy of the read-mismatch bench with those couplings added failed every read of 1, while 8.3 fF to ground on each output cost only 0.1 ns. Raising the replica's k from 2 to 3 moved the figure only from 15.11 to 14.86 ns and was undone. Fix: the latch's drains take the outer columns and each gate pair is joined in poly; OUTL and OUTR run on Metal5 at the edges; DQ and DQB run on Metal5 behind VSS lines; VSS Metal4 lines flank XL and XR; the output latch is drawn the same way. Every cross-coupling is now below 0.5 fF, and the access time is 11.54 ns (`signoff sim ... access --corner ss_cold --at vdd=0.8`, with the selector of the previous commit). Bit 0 is still 0.9 ns behind the schematic bits, mostly in the output latch and the Q buffer, and SAE couples 1.0 fF to OUTL against 0.48 fF to OUTR.
 
+## Controller
+
+**Access granted without its write as VMAX went.** The controller's logic bench counted 3 failures when VMAX_GOOD fell with writes under way. At the third CLK rise after the fall RDY was still high, so ENA granted a write, but the write toggle looked at the synchronised VMAX flag, which had fallen one edge earlier, so WR stayed low and the word kept its old value. The controller's first bench checked when RDY fell but not what it granted meanwhile. Fix: the flag gates RDY itself, so RDY falls at the second CLK rise after VMAX_GOOD falls, and the write toggle looks at RDY alone. The logic bench then counts 0 failures with the test tables, the planted READY slip still gives 295, and dr_ctrl_tb and ctrl_io at tt pass with their windows one cycle earlier.
+
 ## Simulation time
 
 One PSP device evaluation costs about 4.6 to 6 us on this machine, so one Newton iteration of the whole macro (3,005 devices in dr_macro, about 3,100 with the bench's cells) takes about 18 ms, and the operating point alone about 20 s. A 100-inverter chain with a wave always moving took 4 us per device evaluation at 10 time points per ns.
