@@ -75,8 +75,8 @@ The plan of demandrail-sram was reviewed before design work by reviewers who had
    * - C3
      - A model whose tables hold one point per process gives no slope against VDD and temperature, and could report under 3 ns at 0.8 V and -40 C.
      - fails in a chip
-     - The model bench must run its blocks over a grid of VDD and temperature for each process, and also be compared with the whole-macro access at ss_cold, 0.8 V.
-     - Not run yet: the model is not built (signoff/pending, model).
+     - The model bench runs its blocks over a grid of VDD and temperature for each process, and the model is compared with the whole-macro access at ss_cold and 0.8 V as well as at tt.
+     - Rows model_agreement (tt), model_agreement_slow (ss_cold, VDD 0.8 V, -40 C) and model_agreement_fast (ff_hot), each at most 15%: the model bench (scripts/model_bench.py) runs the read path over VDD 0.8 to 1.1 V and -40 to 125 C at its corner, writes the tables and compares the model's replay with a whole-macro run that it makes at the corner's own point. A model with one point per process at 1.1 V would give about 3.1 ns at ss_cold, 0.8 V and -40 C, against 11.5 ns for the macro: 73% under, so the slow row fails it.
    * - L1
      - VMAXOK rises once VMAX is near the well rail, which is VDD before VMAX arrives: 0.93 V at VDD 1.1 V (ff_hot, fs_hot). On a 10 us VMAX ramp the controller leaves RESET and RDY rises while VMAX is far below 1.14 V, where the write margin no longer holds.
      - fails in a chip

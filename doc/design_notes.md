@@ -64,9 +64,21 @@ Three ports differ from the architecture's table, and nothing else of its meanin
 
 **Drawn sense amplifier slow to resolve.** With the extracted column as bit 0, the access bench at ss_cold and VDD 0.8 V gave 15.1 ns, against 10.7 ns for the schematic bits. The drawn StrongARM stalled with OUTL near 0.3 V and OUTR near 0.6 V for 4 ns. The layout coupled OUTL to OUTR (3.4 fF), DQ and DQB to XR and XL (1.7 fF each) and OUTR to XL (0.9 fF), so the falling side dragged the rising one down to where the cross-coupled pMOS barely conducts; a schematic copy of the read-mismatch bench with those couplings added failed every read of 1, while 8.3 fF to ground on each output cost only 0.1 ns. Raising the replica's k from 2 to 3 moved the figure only from 15.11 to 14.86 ns and was undone. Fix: the latch's drains take the outer columns and each gate pair is joined in poly; OUTL and OUTR run on Metal5 at the edges; DQ and DQB run on Metal5 behind VSS lines; VSS Metal4 lines flank XL and XR; the output latch is drawn the same way. Every cross-coupling is now below 0.5 fF, and the access time is 11.54 ns (`signoff sim ... access --corner ss_cold --at vdd=0.8`, with the selector of the previous commit). Bit 0 is still 0.9 ns behind the schematic bits, mostly in the output latch and the Q buffer, and SAE couples 1.0 fF to OUTL against 0.48 fF to OUTR.
 
+**Selector's live latch has no static hold in retention (open).** The live latch is two cross-coupled weak pMOS; LIVE_B is pulled low by the set stack, whose last device is off in retention, so LIVE_B low is then held by charge alone. A hand probe of the selector's operating point in retention, started from the live state, puts LIVE_B at 0.55 V and VMAXOK at 0.28 V at tt. Over a long retention VMAXOK can therefore fall, the controller enters RESET and drops RET, and the array leaves retention unrequested and comes back into it through WAKE; the data is kept, since VCS rises. The retention benches last 1.5 us and do not see it. Weak nMOS pull-downs across the latch (0.15/1 um) held the live state at the operating point at tt and ff_hot, but at sf_cold and fs_hot the operating point lands on the latch's midpoint, which proves nothing for a symmetric latch, and at ss_cold it lands in the reset state; a transient of several milliseconds in retention stopped with a time step too small at an unpowered input buffer before it reached retention. The pull-downs were taken out again, and the item stands in signoff/pending (selector-retention-hold).
+
 ## Controller
 
 **Access granted without its write as VMAX went.** The controller's logic bench counted 3 failures when VMAX_GOOD fell with writes under way. At the third CLK rise after the fall RDY was still high, so ENA granted a write, but the write toggle looked at the synchronised VMAX flag, which had fallen one edge earlier, so WR stayed low and the word kept its old value. The controller's first bench checked when RDY fell but not what it granted meanwhile. Fix: the flag gates RDY itself, so RDY falls at the second CLK rise after VMAX_GOOD falls, and the write toggle looks at RDY alone. The logic bench then counts 0 failures with the test tables, the planted READY slip still gives 295, and dr_ctrl_tb and ctrl_io at tt pass with their windows one cycle earlier.
+
+**Flow stopped in the power grid.** At 40% utilisation the floorplan was 44.6 um wide, and the platform's grid could not place its TopMetal1 straps (PDN-0185). Fix: 15% utilisation; the routed block then has no violations and 0.12 ns of worst slack (`signoff sim signoff/demandrail.toml flow --corner tt`).
+
+## Timed model
+
+**Model faster than the macro.** The first model bench runs put the model's access time 4.5% under the whole macro at tt, 7.1% at ss_cold and 3.5% at ff_hot. The read-path deck loads SAE, GCLK, PCH_B and the far wordline with estimates of the fifteen other columns, and they were too small: fifteen schematic columns at tt and 1.1 V load SAE with 63 fF of gate plus about 30 fF of wire, against 52 fF in the deck. Fix: SAE 93 fF, GCLK 54 fF, PCH_B 53 fF, WL15 22 fF; the errors are then 0.67% (tt), 2.93% (ss_cold) and 0.02% (ff_hot) in `signoff sim` runs of the model bench. The loads are fixed capacitors, so a slip in the fifteen schematic columns moves the macro and not the model; the planted sense-amplifier fault relies on that.
+
+**Selector drew 12.8 uA in the leakage run.** With RET high from the start the selector's live latch never set and floated, and the selector drew 12.8 uA from VMAX in place of 0.3 uA. Fix: the leakage deck gives RET its own edge at 2 ns, and the bench fails unless the selector is seen in retention (live latch set, VCS on VRET, read switch off, well on VMAX).
+
+**Leakage runs stopped from the defined state.** Started with `uic`, the selector's reference crept for about 1 us and two runs stopped with a time step too small (ff_hot at 1.0 V and -40 C, ss_cold at 0.9 V and 125 C). Fix: the leakage runs start from an operating point and measure from 1 to 2 us; where both versions ran, the currents agree within 0.3%.
 
 ## Simulation time
 
