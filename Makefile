@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 COLUMN_GDS := build/layout/dr_column.gds
 
-.PHONY: all rtl netlists typical corners test column column-layout column-rules column-png crossings model flow clean
+.PHONY: all rtl netlists typical corners test column column-layout column-rules column-png crossings model flow datasheet-plots clean
 
 all: rtl netlists column-layout
 
@@ -96,6 +96,12 @@ model:
 flow:
 	bash flow/run_flow.sh
 	$(PYTHON) measure/flow_report.py
+
+# the datasheet's plots from a sign-off run and the committed model tables
+RUN ?= build/signoff/demandrail
+LABEL ?= $(RUN)
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py --run $(RUN) --label "$(LABEL)" --out doc/plots
 
 clean:
 	rm -rf build

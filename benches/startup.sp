@@ -7,7 +7,7 @@ startup: power-up in each order of VDD and VMAX, reset, then a write and a read
 
 * Gear integration for this deck alone: with trap the MOS models stopped it
 * with a time step too small at four corners as the rails came and went.
-.option method=gear
+.option method=gear maxord=2
 
 * One run holds both orders, since the controller's Icarus process cannot be
 * restarted by a reset: VMAX before VDD, both rails down again, then VDD
@@ -32,7 +32,8 @@ XBRST rst_n rst_n_source vdd_chip 0 sg13g2_buf_1
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) vdd#branch vmax#branch vret#branch v(vdd) v(vmax) v(vret) v(rdy) v(xmacro.vnw) v(xmacro.vwl) v(xmacro.xcol0.vcs) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15) v(xmacro.rwl)
 let tstop = stop_ns*1e-9
-tran 0.1n $&tstop 0 1n
+* 0.7 ns steps at most: at 1 ns the fs_hot run stopped at 1.245 us
+tran 0.1n $&tstop 0 0.7n
 
 * pin currents in each partial supply state, after it has settled
 meas tran alone_vdd avg i(VDD) from=120n to=220n

@@ -32,7 +32,7 @@ A read therefore sees a cell at the higher rail with a weaker access device, and
 
 ## Results
 
-Bit 0 of the macro is the drawn and extracted column (capacitance only); the other fifteen bits, the row decoder, replica column and selector are schematic, so every whole-macro figure below (march, access, wake, iret, power, startup) comes from a run with the extracted column in bit 0, and the cell-margin, read-mismatch and block figures from the schematic. Unless a row says otherwise the figures come from the CI run of `signoff run signoff/demandrail.toml` on 2026-12-24 (commit e0afcef), at the corner named. The margin rows are mean minus 3 sigma over 40 fixed-seed samples.
+Bit 0 of the macro is the drawn and extracted column (capacitance only); the other fifteen bits, the row decoder, replica column and selector are schematic, so every whole-macro figure below (march, access, wake, iret, power, startup, and the model bench's whole-macro run) comes from a run with the extracted column in bit 0, and the cell-margin, read-mismatch and block figures from the schematic. The figures come from the CI run of `.ci/run` on a clean clone of commit 915df36 on 2026-12-25 (8 cores), at the corner named. The margin rows are mean minus 3 sigma over 40 fixed-seed samples. [doc/datasheet.md](doc/datasheet.md) has the same figures for a chip team, with the timing diagrams and curves.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
@@ -45,19 +45,14 @@ Bit 0 of the macro is the drawn and extracted column (capacitance only); the oth
 | hold_margin, VRET 0.665 V, 125 C (stretch) | at least 60 mV | 182.3 mV | fs_hot | met |
 | read_mismatch, 3 sigma weak farthest cell | 0 bits | 0 in each of 40 samples | tt, ss_cold, sf_cold | met |
 | wakeup | 50 ns | 31.6 ns | ss_cold | met |
-| retention_current, VMAX 1.26 V | 8 uA | 4.28 uA, VCS at 734 mV | ff_hot | met |
+| retention_current, VMAX 1.26 V | 8 uA | 4.28 uA | ff_hot | met |
 | active_power, 50 MHz | 200 uW | 97.7 uW | tt | met |
-| startup: both supply orders, reset, a write and a read | 0 faults | 0, wordlines at 0.17 V at most before each first access | all five corners | met in `signoff sim signoff/demandrail.toml startup` with the deck on gear integration; the CI run above, on trap, stopped at four corners |
-| model_agreement, logic_bench, logic_reset, flow_violations, flow_slack | | not built yet | | open (signoff/pending) |
-
-Each whole-macro bench at tt alone, from the same run:
-
-| Bench | Figure at tt |
-|---|---|
-| march | 0 errors in 512 bits read |
-| access | 6.39 ns at VDD 0.8 V, 2.40 ns at 1.1 V |
-| power | 97.7 uW |
-| startup | 0 faults |
+| startup: both supply orders, reset, a write and a read | 0 faults | no figure: the fs_hot run stopped with a time step too small at 1.245 us, as VMAX reaches its level after VDD; the other four corners ran to their end | fs_hot | not measured in this run (see below) |
+| model_agreement: model against the whole macro | 15% | 0.67% (2.412 against 2.396 ns) | tt | met |
+| logic_bench: controller around the timed model | 0 checks | 0 | | met |
+| logic_reset: unknown controller outputs after reset | 0 outputs | 0 | | met |
+| flow_violations: route, DRC, antenna | 0 | 0 | | met |
+| flow_slack: setup and hold, slow and fast corners | at least 0 ns | 0.122 ns | hold, fast corner | met |
 
 The project's own rows:
 
@@ -68,11 +63,17 @@ The project's own rows:
 | selector_vmax_removal_well: p+ rail above the well as VMAX goes with VDD up | 300 mV | 95.7 mV | ff_hot | met |
 | selector_vmax_removal_current: into the VMAX pin as VMAX goes | 8 uA | 1.38 uA | sf_cold | met |
 | selector_powerdown_well | 300 mV | 191.8 mV | fs_hot | met |
-| ready_vmax_ramp: accesses with VMAX below 1.14 V on a 10 us ramp | 0 | 0 at tt, ff_hot and sf_cold; 138 at ss_cold and fs_hot in this run, where the bench counted a settled VMAX of 1.14 V as below; 0 at ss_cold after the bench's mend (`signoff sim ... vmax_ramp --corner ss_cold`) | | met after the mend |
+| ready_vmax_ramp: accesses with VMAX below 1.14 V on a 10 us ramp | 0 | 0 | all corners | met |
 | decoder_select: each address selects its own wordline alone | 0 cycles | 0 | all corners | met |
+| model_agreement_slow: model against the whole macro, VDD 0.8 V, -40 C | 15% | 2.93% | ss_cold | met |
+| model_agreement_fast | 15% | 0.02% | ff_hot | met |
+| model_read_errors: wrong reads in the model bench | 0 | 0 | tt, ss_cold, ff_hot | met |
+| read_snm_nominal, hold_margin_nominal, write_margin_nominal: the typical cell without mismatch, for the datasheet's curves | 100, 60, 120 mV | 293.4, 270.7, 421 mV | tt | met |
 | column_read_write (signoff/column.toml): drawn column, both values in the farthest and nearest cell | 0 | 0 | all corners | met, SIGNOFF PASS |
 
-Only SIGNOFF PASS from `signoff` means signed off, and the macro is not signed off: the rows marked open stand in `signoff/pending` with their reasons.
+The planted faults (decoder A3 input, READY slip, reset-less write toggle, sense-amplifier tail in the model bench, and the layout slip in signoff/column.toml) were each caught in that run.
+
+Only SIGNOFF PASS from `signoff` means signed off, and the macro is not signed off: that run ended SIGNOFF FAIL on the startup run at fs_hot, and the items in `signoff/pending` stand open with their reasons. The startup row was met at all five corners in `signoff sim signoff/demandrail.toml startup` runs before the controller change that gates RDY with the VMAX flag; the fs_hot stop is in the simulator's event breakpoints (the XSPICE bridges' delays move it), and the design notes say what has been tried.
 
 ## The drawn column
 
@@ -88,6 +89,18 @@ Bit 0 of the macro is drawn: `layout/dr_column.tcl` places one dr_column (16 bit
 | Macro area, estimate | about 12,000 um2 | 16 columns side by side (7,622 um2) plus an allowance of 60% for the row decoder, replica column, selector and controller pins, which are not drawn; an estimate, not a layout |
 
 `signoff/column.toml` holds the drawn column alone to its row column_read_write (bench `benches/column.sp`: both values written and read in the farthest and the nearest cell, with the decoder, replica timing and selector driving it as in the macro) at every corner, and plants a layout slip (`tests/faults/layout_slip.patch`) that LVS must catch.
+
+## The timed model
+
+`model/dr_macro_model.sv` is a SystemVerilog model of dr_macro for your logic simulation, with the macro's pins and the controller outside it, as in the benches. VDD, VMAX, VRET and the temperature are real inputs. It reads one process corner's tables file (`+tables=FILE` or the parameter TABLES) and interpolates the read access time, the wake-up time and the retention current over VDD and temperature. It drives Q to X on any access with RET high, inside the wake-up time after RET falls, with an unknown address or control, or with VDD, VMAX, VRET or the temperature outside the specification's ranges, and counts those accesses in `unsafe_accesses`; the controller in front of it holds RDY low until then.
+
+| Tables file | Corner |
+|---|---|
+| `model/tables/dr_macro_tt.tab` | tt: VMAX 1.2 V, VRET 0.7 V |
+| `model/tables/dr_macro_ss_cold.tab` | ss: VMAX 1.14 V, VRET 0.665 V |
+| `model/tables/dr_macro_ff_hot.tab` | ff: VMAX 1.26 V, VRET 0.735 V |
+
+Each holds VDD 0.8, 0.9, 1.0 and 1.1 V against -40, 27 and 125 C. The model bench (`scripts/model_bench.py`, bench model) writes them at its corner from block runs, through signoff's netlists: the read path of the drawn and extracted column with the decoder and replica timing and the load of the other fifteen columns, the selector's VCS recharge after RET falls, and each block's leakage times its count in the macro. It then builds the model with those tables in Icarus, replays the access bench's pattern through the controller and the model, and compares the worst access time with a whole-macro run that it makes itself at the corner's own point. The committed tables are copied from a CI run by `scripts/collect_tables.py` and say which script made them.
 
 ## The controller through the flow
 
@@ -128,6 +141,7 @@ The kit's Liberty covers 1.08 to 1.32 V, so no timing run covers the controller 
 | `make crossings` | runs each block's shortest bench at the ten supply crossings and the passive crossings, two runs at a time, and writes `doc/crossings.md` (about 2 hours of CPU, not in CI) |
 | `make column-png` | redraws `doc/column_layout.png` from the layout |
 | `make model` | checks the timed model against its test tables, then runs the controller's logic bench around the model with each corner's committed tables |
+| `make datasheet-plots RUN=... LABEL=...` | redraws the plots in `doc/plots/` from a sign-off run's folder and the committed model tables, each marked with LABEL |
 | `make flow` | the controller through the OpenROAD flow, then prints its violations and worst slack (about 1 minute on 2 cores) |
 
 `make typical` and `make test` need no other set-up. A whole-macro bench takes minutes: the march took 33 minutes at typical and 36 minutes at ss_cold on a loaded 8-core machine, since ngspice spends about 18 ms on each Newton iteration of the macro's 3,000 PSP devices.

@@ -44,16 +44,16 @@ A kit passive is placed at spice/dr_vsel.sp:45. Each transistor corner is theref
 | fs_hot_cap_wcs | fs | cap wcs | 125 C | 1.1 V | 1.14 V |
 | fs_hot_cap_bcs | fs | cap bcs | 125 C | 1.1 V | 1.14 V |
 
-The plain SPICE capacitors in spice/dr_column.sp (3), spice/dr_macro.sp (27), spice/dr_replica.sp (1) are estimated wire loads, which follow no kit corner.
+The plain SPICE capacitors in spice/dr_column.sp (3), spice/dr_macro.sp (27), spice/dr_replica.sp (1), spice/dr_rowdec.sp (2) are estimated wire loads, which follow no kit corner.
 
 ## Results
 
-105 cases met their row, 0 missed and 9 failed. The 94 runs took 1.97 h of CPU, from 2026-12-24 16:55 UTC to 2026-12-24 18:53 UTC.
+142 cases met their row, 0 missed and 4 failed. The 94 runs took 3.35 h of CPU, from 2026-12-24 23:47 UTC to 2026-12-25 01:34 UTC.
 
 | Row | Limit | Worst | At | Status | Cases |
 |---|---|---|---|---|---|
-| access_time | at most 12 ns | none | sf_cold_vdd0.8_vmax1.14 | failed | 3 met, 5 failed |
-| access_time_fast (stretch) | at most 4 ns | none | ss_cold_vdd1.1_vmax1.14 | failed | 6 met, 2 failed |
+| access_time | at most 12 ns | 11.54 ns | ss_cold_cap_bcs | met | 8 met |
+| access_time_fast (stretch) | at most 4 ns | 3.082 ns | ss_cold_vdd1.1_vmax1.14 | met | 8 met |
 | read_snm | at least 100 mV | 169.5 mV | fs_hot_vdd1.1_vmax1.14 | met | 10 met |
 | write_margin | at least 120 mV | 213.1 mV | sf_cold_vdd1.1_vmax1.14 | met | 10 met |
 | hold_margin (stretch) | at least 60 mV | 175.3 mV | fs_hot_vdd1.1_vmax1.26 | met | 10 met |
@@ -61,192 +61,218 @@ The plain SPICE capacitors in spice/dr_column.sp (3), spice/dr_macro.sp (27), sp
 | controller_pins | at most 0 checks | 0 checks | ss_cold_vdd1.1_vmax1.14 | met | 10 met |
 | selector_overlap_vdd_first | at most 0 ps | none | sf_cold_vdd1.1_vmax1.26 | failed | 15 met, 1 failed |
 | selector_overlap_vmax_first | at most 0 ps | none | sf_cold_vdd1.1_vmax1.26 | failed | 15 met, 1 failed |
-| selector_powerdown_well (open) | at most 300 mV | 196.7 mV | ss_cold_vdd1.1_vmax1.14 | met | 16 met |
+| selector_vmax_removal_well | at most 300 mV | none | sf_cold_vdd1.1_vmax1.26 | failed | 15 met, 1 failed |
+| selector_vmax_removal_current | at most 8 uA | none | sf_cold_vdd1.1_vmax1.26 | failed | 15 met, 1 failed |
+| selector_powerdown_well | at most 300 mV | 196.7 mV | ss_cold_vdd1.1_vmax1.14 | met | 16 met |
 
 Rows marked open stand in signoff/pending.
 
 | Block | Bench | Crossing | Row | Limit | Figure | Status | CPU s |
 |---|---|---|---|---|---|---|---|
-| bitcell | rsnm | ss_cold_vdd1.1_vmax1.14 | read_snm | at least 100 mV | 255.6 mV | met | 10.5 |
-| bitcell | rsnm | ff_hot_vdd0.8_vmax1.26 | read_snm | at least 100 mV | 323.1 mV | met | 11 |
-| bitcell | rsnm | sf_cold_vdd0.8_vmax1.14 | read_snm | at least 100 mV | 384.9 mV | met | 9.7 |
-| bitcell | rsnm | sf_cold_vdd0.8_vmax1.26 | read_snm | at least 100 mV | 443.8 mV | met | 10.1 |
-| bitcell | rsnm | sf_cold_vdd1.1_vmax1.14 | read_snm | at least 100 mV | 263.6 mV | met | 9.6 |
-| bitcell | rsnm | sf_cold_vdd1.1_vmax1.26 | read_snm | at least 100 mV | 331.7 mV | met | 9.5 |
-| bitcell | rsnm | fs_hot_vdd0.8_vmax1.14 | read_snm | at least 100 mV | 274.9 mV | met | 9.8 |
-| bitcell | rsnm | fs_hot_vdd0.8_vmax1.26 | read_snm | at least 100 mV | 322 mV | met | 10.4 |
-| bitcell | rsnm | fs_hot_vdd1.1_vmax1.14 | read_snm | at least 100 mV | 169.5 mV | met | 10 |
-| bitcell | rsnm | fs_hot_vdd1.1_vmax1.26 | read_snm | at least 100 mV | 223 mV | met | 9.9 |
-| bitcell | wm | ss_cold_vdd1.1_vmax1.14 | write_margin | at least 120 mV | 243.4 mV | met | 11.8 |
-| bitcell | wm | ff_hot_vdd0.8_vmax1.26 | write_margin | at least 120 mV | 638.7 mV | met | 12 |
-| bitcell | wm | sf_cold_vdd0.8_vmax1.14 | write_margin | at least 120 mV | 388.1 mV | met | 11.8 |
-| bitcell | wm | sf_cold_vdd0.8_vmax1.26 | write_margin | at least 120 mV | 514.6 mV | met | 12 |
-| bitcell | wm | sf_cold_vdd1.1_vmax1.14 | write_margin | at least 120 mV | 213.1 mV | met | 12.9 |
-| bitcell | wm | sf_cold_vdd1.1_vmax1.26 | write_margin | at least 120 mV | 340 mV | met | 12.8 |
-| bitcell | wm | fs_hot_vdd0.8_vmax1.14 | write_margin | at least 120 mV | 555 mV | met | 11.5 |
-| bitcell | wm | fs_hot_vdd0.8_vmax1.26 | write_margin | at least 120 mV | 683.1 mV | met | 11.7 |
-| bitcell | wm | fs_hot_vdd1.1_vmax1.14 | write_margin | at least 120 mV | 379.3 mV | met | 12.2 |
-| bitcell | wm | fs_hot_vdd1.1_vmax1.26 | write_margin | at least 120 mV | 506.1 mV | met | 12.3 |
-| bitcell | hold | ss_cold_vdd1.1_vmax1.14 | hold_margin | at least 60 mV | 212.1 mV | met | 9.9 |
-| bitcell | hold | ff_hot_vdd0.8_vmax1.26 | hold_margin | at least 60 mV | 217.2 mV | met | 9.8 |
-| bitcell | hold | sf_cold_vdd0.8_vmax1.14 | hold_margin | at least 60 mV | 247.8 mV | met | 8.2 |
-| bitcell | hold | sf_cold_vdd0.8_vmax1.26 | hold_margin | at least 60 mV | 244.9 mV | met | 8.6 |
-| bitcell | hold | sf_cold_vdd1.1_vmax1.14 | hold_margin | at least 60 mV | 247.8 mV | met | 9.7 |
-| bitcell | hold | sf_cold_vdd1.1_vmax1.26 | hold_margin | at least 60 mV | 244.9 mV | met | 9.8 |
-| bitcell | hold | fs_hot_vdd0.8_vmax1.14 | hold_margin | at least 60 mV | 182.3 mV | met | 9.6 |
-| bitcell | hold | fs_hot_vdd0.8_vmax1.26 | hold_margin | at least 60 mV | 175.3 mV | met | 9.8 |
-| bitcell | hold | fs_hot_vdd1.1_vmax1.14 | hold_margin | at least 60 mV | 182.3 mV | met | 10.1 |
-| bitcell | hold | fs_hot_vdd1.1_vmax1.26 | hold_margin | at least 60 mV | 175.3 mV | met | 9.8 |
-| controller pins | ctrl_io | ss_cold_vdd1.1_vmax1.14 | controller_pins | at most 0 checks | 0 checks | met | 4.9 |
-| controller pins | ctrl_io | ff_hot_vdd0.8_vmax1.26 | controller_pins | at most 0 checks | 0 checks | met | 4.7 |
-| controller pins | ctrl_io | sf_cold_vdd0.8_vmax1.14 | controller_pins | at most 0 checks | 0 checks | met | 4.6 |
-| controller pins | ctrl_io | sf_cold_vdd0.8_vmax1.26 | controller_pins | at most 0 checks | 0 checks | met | 4.6 |
-| controller pins | ctrl_io | sf_cold_vdd1.1_vmax1.14 | controller_pins | at most 0 checks | 0 checks | met | 4.7 |
-| controller pins | ctrl_io | sf_cold_vdd1.1_vmax1.26 | controller_pins | at most 0 checks | 0 checks | met | 4.7 |
-| controller pins | ctrl_io | fs_hot_vdd0.8_vmax1.14 | controller_pins | at most 0 checks | 0 checks | met | 4.4 |
-| controller pins | ctrl_io | fs_hot_vdd0.8_vmax1.26 | controller_pins | at most 0 checks | 0 checks | met | 4.4 |
-| controller pins | ctrl_io | fs_hot_vdd1.1_vmax1.14 | controller_pins | at most 0 checks | 0 checks | met | 4.7 |
-| controller pins | ctrl_io | fs_hot_vdd1.1_vmax1.26 | controller_pins | at most 0 checks | 0 checks | met | 4.7 |
-| column read path | readmm | ss_cold_vdd1.1_vmax1.14 | read_mismatch | at most 0 bits | 0 bits | met | 363.9 |
-| column read path | readmm | ff_hot_vdd0.8_vmax1.26 | read_mismatch | at most 0 bits | 0 bits | met | 320.2 |
-| column read path | readmm | sf_cold_vdd0.8_vmax1.14 | read_mismatch | at most 0 bits | 0 bits | met | 355 |
-| column read path | readmm | sf_cold_vdd0.8_vmax1.26 | read_mismatch | at most 0 bits | 0 bits | met | 366.9 |
-| column read path | readmm | sf_cold_vdd1.1_vmax1.14 | read_mismatch | at most 0 bits | 0 bits | met | 377.8 |
-| column read path | readmm | sf_cold_vdd1.1_vmax1.26 | read_mismatch | at most 0 bits | 0 bits | met | 376.5 |
-| column read path | readmm | fs_hot_vdd0.8_vmax1.14 | read_mismatch | at most 0 bits | 0 bits | met | 331.4 |
-| column read path | readmm | fs_hot_vdd0.8_vmax1.26 | read_mismatch | at most 0 bits | 0 bits | met | 323.5 |
-| column read path | readmm | fs_hot_vdd1.1_vmax1.14 | read_mismatch | at most 0 bits | 0 bits | met | 348.5 |
-| column read path | readmm | fs_hot_vdd1.1_vmax1.26 | read_mismatch | at most 0 bits | 0 bits | met | 346.7 |
-| macro read path | access | ss_cold_vdd1.1_vmax1.14 | access_time_fast | at most 4 ns | none | failed | 40.7 |
-| macro read path | access | ff_hot_vdd0.8_vmax1.26 | access_time | at most 12 ns | 4.006 ns | met | 128.3 |
-| macro read path | access | sf_cold_vdd0.8_vmax1.14 | access_time | at most 12 ns | none | failed | 108.8 |
-| macro read path | access | sf_cold_vdd0.8_vmax1.26 | access_time | at most 12 ns | none | failed | 128 |
-| macro read path | access | sf_cold_vdd1.1_vmax1.14 | access_time_fast | at most 4 ns | 2.568 ns | met | 156.9 |
-| macro read path | access | sf_cold_vdd1.1_vmax1.26 | access_time_fast | at most 4 ns | 2.56 ns | met | 160.1 |
-| macro read path | access | fs_hot_vdd0.8_vmax1.14 | access_time | at most 12 ns | 5.755 ns | met | 133.9 |
-| macro read path | access | fs_hot_vdd0.8_vmax1.26 | access_time | at most 12 ns | 5.793 ns | met | 147.4 |
-| macro read path | access | fs_hot_vdd1.1_vmax1.14 | access_time_fast | at most 4 ns | none | failed | 41.2 |
-| macro read path | access | fs_hot_vdd1.1_vmax1.26 | access_time_fast | at most 4 ns | 2.526 ns | met | 155.5 |
-| macro read path | access | ss_cold_cap_bcs | access_time | at most 12 ns | none | failed | 82.7 |
-| macro read path | access | ff_hot_cap_wcs | access_time_fast | at most 4 ns | 1.957 ns | met | 159 |
-| macro read path | access | sf_cold_cap_wcs | access_time | at most 12 ns | none | failed | 91.1 |
-| macro read path | access | sf_cold_cap_bcs | access_time | at most 12 ns | none | failed | 91 |
-| macro read path | access | fs_hot_cap_wcs | access_time_fast | at most 4 ns | 2.525 ns | met | 149.3 |
-| macro read path | access | fs_hot_cap_bcs | access_time_fast | at most 4 ns | 2.525 ns | met | 156.5 |
-| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 63 |
-| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 63 |
-| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 63.8 |
-| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 63.8 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 62.3 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 62.3 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 61.8 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 61.8 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 60.7 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 60.7 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | none | failed | 50.4 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | none | failed | 50.4 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 58.6 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 58.6 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 58.4 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 58.4 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 56.4 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 56.4 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 56 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 56 |
-| selector | vsel | ss_cold_cap_bcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 58.2 |
-| selector | vsel | ss_cold_cap_bcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 58.2 |
-| selector | vsel | ff_hot_cap_wcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 59.1 |
-| selector | vsel | ff_hot_cap_wcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 59.1 |
-| selector | vsel | sf_cold_cap_wcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 59.1 |
-| selector | vsel | sf_cold_cap_wcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 59.1 |
-| selector | vsel | sf_cold_cap_bcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 58 |
-| selector | vsel | sf_cold_cap_bcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 58 |
-| selector | vsel | fs_hot_cap_wcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 58.8 |
-| selector | vsel | fs_hot_cap_wcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 58.8 |
-| selector | vsel | fs_hot_cap_bcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 58.9 |
-| selector | vsel | fs_hot_cap_bcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 58.9 |
-| selector | vsel_powerdown | ss_cold_vdd1.1_vmax1.14 | selector_powerdown_well | at most 300 mV | 196.7 mV | met | 21.8 |
-| selector | vsel_powerdown | ff_hot_vdd0.8_vmax1.26 | selector_powerdown_well | at most 300 mV | 156.7 mV | met | 20.9 |
-| selector | vsel_powerdown | sf_cold_vdd0.8_vmax1.14 | selector_powerdown_well | at most 300 mV | 185.8 mV | met | 20.5 |
-| selector | vsel_powerdown | sf_cold_vdd0.8_vmax1.26 | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 21.1 |
-| selector | vsel_powerdown | sf_cold_vdd1.1_vmax1.14 | selector_powerdown_well | at most 300 mV | 194.2 mV | met | 21.4 |
-| selector | vsel_powerdown | sf_cold_vdd1.1_vmax1.26 | selector_powerdown_well | at most 300 mV | 195.5 mV | met | 22.1 |
-| selector | vsel_powerdown | fs_hot_vdd0.8_vmax1.14 | selector_powerdown_well | at most 300 mV | 181.9 mV | met | 22.1 |
-| selector | vsel_powerdown | fs_hot_vdd0.8_vmax1.26 | selector_powerdown_well | at most 300 mV | 184.3 mV | met | 21.3 |
-| selector | vsel_powerdown | fs_hot_vdd1.1_vmax1.14 | selector_powerdown_well | at most 300 mV | 191.8 mV | met | 22.6 |
-| selector | vsel_powerdown | fs_hot_vdd1.1_vmax1.26 | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 22.3 |
-| selector | vsel_powerdown | ss_cold_cap_bcs | selector_powerdown_well | at most 300 mV | 190.9 mV | met | 23 |
-| selector | vsel_powerdown | ff_hot_cap_wcs | selector_powerdown_well | at most 300 mV | 157.8 mV | met | 22.3 |
-| selector | vsel_powerdown | sf_cold_cap_wcs | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 22 |
-| selector | vsel_powerdown | sf_cold_cap_bcs | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 24 |
-| selector | vsel_powerdown | fs_hot_cap_wcs | selector_powerdown_well | at most 300 mV | 191.8 mV | met | 24.5 |
-| selector | vsel_powerdown | fs_hot_cap_bcs | selector_powerdown_well | at most 300 mV | 191.8 mV | met | 24.6 |
+| bitcell | rsnm | ss_cold_vdd1.1_vmax1.14 | read_snm | at least 100 mV | 255.6 mV | met | 19.7 |
+| bitcell | rsnm | ff_hot_vdd0.8_vmax1.26 | read_snm | at least 100 mV | 323.1 mV | met | 20 |
+| bitcell | rsnm | sf_cold_vdd0.8_vmax1.14 | read_snm | at least 100 mV | 384.9 mV | met | 18.5 |
+| bitcell | rsnm | sf_cold_vdd0.8_vmax1.26 | read_snm | at least 100 mV | 443.8 mV | met | 18.8 |
+| bitcell | rsnm | sf_cold_vdd1.1_vmax1.14 | read_snm | at least 100 mV | 263.6 mV | met | 18 |
+| bitcell | rsnm | sf_cold_vdd1.1_vmax1.26 | read_snm | at least 100 mV | 331.7 mV | met | 18.6 |
+| bitcell | rsnm | fs_hot_vdd0.8_vmax1.14 | read_snm | at least 100 mV | 274.9 mV | met | 16.8 |
+| bitcell | rsnm | fs_hot_vdd0.8_vmax1.26 | read_snm | at least 100 mV | 322 mV | met | 17.3 |
+| bitcell | rsnm | fs_hot_vdd1.1_vmax1.14 | read_snm | at least 100 mV | 169.5 mV | met | 17.2 |
+| bitcell | rsnm | fs_hot_vdd1.1_vmax1.26 | read_snm | at least 100 mV | 223 mV | met | 17.3 |
+| bitcell | wm | ss_cold_vdd1.1_vmax1.14 | write_margin | at least 120 mV | 243.4 mV | met | 21.4 |
+| bitcell | wm | ff_hot_vdd0.8_vmax1.26 | write_margin | at least 120 mV | 638.7 mV | met | 22.2 |
+| bitcell | wm | sf_cold_vdd0.8_vmax1.14 | write_margin | at least 120 mV | 388.1 mV | met | 22 |
+| bitcell | wm | sf_cold_vdd0.8_vmax1.26 | write_margin | at least 120 mV | 514.6 mV | met | 23 |
+| bitcell | wm | sf_cold_vdd1.1_vmax1.14 | write_margin | at least 120 mV | 213.1 mV | met | 23.4 |
+| bitcell | wm | sf_cold_vdd1.1_vmax1.26 | write_margin | at least 120 mV | 340 mV | met | 23.1 |
+| bitcell | wm | fs_hot_vdd0.8_vmax1.14 | write_margin | at least 120 mV | 555 mV | met | 20.5 |
+| bitcell | wm | fs_hot_vdd0.8_vmax1.26 | write_margin | at least 120 mV | 683.1 mV | met | 21.5 |
+| bitcell | wm | fs_hot_vdd1.1_vmax1.14 | write_margin | at least 120 mV | 379.3 mV | met | 23.6 |
+| bitcell | wm | fs_hot_vdd1.1_vmax1.26 | write_margin | at least 120 mV | 506.1 mV | met | 25.2 |
+| bitcell | hold | ss_cold_vdd1.1_vmax1.14 | hold_margin | at least 60 mV | 212.1 mV | met | 18 |
+| bitcell | hold | ff_hot_vdd0.8_vmax1.26 | hold_margin | at least 60 mV | 217.2 mV | met | 18.1 |
+| bitcell | hold | sf_cold_vdd0.8_vmax1.14 | hold_margin | at least 60 mV | 247.8 mV | met | 18.2 |
+| bitcell | hold | sf_cold_vdd0.8_vmax1.26 | hold_margin | at least 60 mV | 244.9 mV | met | 17.8 |
+| bitcell | hold | sf_cold_vdd1.1_vmax1.14 | hold_margin | at least 60 mV | 247.8 mV | met | 18 |
+| bitcell | hold | sf_cold_vdd1.1_vmax1.26 | hold_margin | at least 60 mV | 244.9 mV | met | 18.4 |
+| bitcell | hold | fs_hot_vdd0.8_vmax1.14 | hold_margin | at least 60 mV | 182.3 mV | met | 18.4 |
+| bitcell | hold | fs_hot_vdd0.8_vmax1.26 | hold_margin | at least 60 mV | 175.3 mV | met | 17.6 |
+| bitcell | hold | fs_hot_vdd1.1_vmax1.14 | hold_margin | at least 60 mV | 182.3 mV | met | 17.1 |
+| bitcell | hold | fs_hot_vdd1.1_vmax1.26 | hold_margin | at least 60 mV | 175.3 mV | met | 17.1 |
+| controller pins | ctrl_io | ss_cold_vdd1.1_vmax1.14 | controller_pins | at most 0 checks | 0 checks | met | 8.7 |
+| controller pins | ctrl_io | ff_hot_vdd0.8_vmax1.26 | controller_pins | at most 0 checks | 0 checks | met | 8.5 |
+| controller pins | ctrl_io | sf_cold_vdd0.8_vmax1.14 | controller_pins | at most 0 checks | 0 checks | met | 8.8 |
+| controller pins | ctrl_io | sf_cold_vdd0.8_vmax1.26 | controller_pins | at most 0 checks | 0 checks | met | 8.8 |
+| controller pins | ctrl_io | sf_cold_vdd1.1_vmax1.14 | controller_pins | at most 0 checks | 0 checks | met | 8.5 |
+| controller pins | ctrl_io | sf_cold_vdd1.1_vmax1.26 | controller_pins | at most 0 checks | 0 checks | met | 8.5 |
+| controller pins | ctrl_io | fs_hot_vdd0.8_vmax1.14 | controller_pins | at most 0 checks | 0 checks | met | 8 |
+| controller pins | ctrl_io | fs_hot_vdd0.8_vmax1.26 | controller_pins | at most 0 checks | 0 checks | met | 8 |
+| controller pins | ctrl_io | fs_hot_vdd1.1_vmax1.14 | controller_pins | at most 0 checks | 0 checks | met | 8.6 |
+| controller pins | ctrl_io | fs_hot_vdd1.1_vmax1.26 | controller_pins | at most 0 checks | 0 checks | met | 8.6 |
+| column read path | readmm | ss_cold_vdd1.1_vmax1.14 | read_mismatch | at most 0 bits | 0 bits | met | 690.9 |
+| column read path | readmm | ff_hot_vdd0.8_vmax1.26 | read_mismatch | at most 0 bits | 0 bits | met | 612 |
+| column read path | readmm | sf_cold_vdd0.8_vmax1.14 | read_mismatch | at most 0 bits | 0 bits | met | 677.4 |
+| column read path | readmm | sf_cold_vdd0.8_vmax1.26 | read_mismatch | at most 0 bits | 0 bits | met | 687.4 |
+| column read path | readmm | sf_cold_vdd1.1_vmax1.14 | read_mismatch | at most 0 bits | 0 bits | met | 728.3 |
+| column read path | readmm | sf_cold_vdd1.1_vmax1.26 | read_mismatch | at most 0 bits | 0 bits | met | 721.7 |
+| column read path | readmm | fs_hot_vdd0.8_vmax1.14 | read_mismatch | at most 0 bits | 0 bits | met | 594.1 |
+| column read path | readmm | fs_hot_vdd0.8_vmax1.26 | read_mismatch | at most 0 bits | 0 bits | met | 565.7 |
+| column read path | readmm | fs_hot_vdd1.1_vmax1.14 | read_mismatch | at most 0 bits | 0 bits | met | 518 |
+| column read path | readmm | fs_hot_vdd1.1_vmax1.26 | read_mismatch | at most 0 bits | 0 bits | met | 517.8 |
+| macro read path | access | ss_cold_vdd1.1_vmax1.14 | access_time_fast | at most 4 ns | 3.082 ns | met | 184.7 |
+| macro read path | access | ff_hot_vdd0.8_vmax1.26 | access_time | at most 12 ns | 3.795 ns | met | 150.7 |
+| macro read path | access | sf_cold_vdd0.8_vmax1.14 | access_time | at most 12 ns | 7.451 ns | met | 165 |
+| macro read path | access | sf_cold_vdd0.8_vmax1.26 | access_time | at most 12 ns | 7.508 ns | met | 166.3 |
+| macro read path | access | sf_cold_vdd1.1_vmax1.14 | access_time_fast | at most 4 ns | 2.385 ns | met | 177.5 |
+| macro read path | access | sf_cold_vdd1.1_vmax1.26 | access_time_fast | at most 4 ns | 2.385 ns | met | 184.2 |
+| macro read path | access | fs_hot_vdd0.8_vmax1.14 | access_time | at most 12 ns | 5.407 ns | met | 171.8 |
+| macro read path | access | fs_hot_vdd0.8_vmax1.26 | access_time | at most 12 ns | 5.446 ns | met | 172.3 |
+| macro read path | access | fs_hot_vdd1.1_vmax1.14 | access_time_fast | at most 4 ns | 2.414 ns | met | 177.6 |
+| macro read path | access | fs_hot_vdd1.1_vmax1.26 | access_time_fast | at most 4 ns | 2.416 ns | met | 177.2 |
+| macro read path | access | ss_cold_cap_bcs | access_time | at most 12 ns | 11.54 ns | met | 183.7 |
+| macro read path | access | ff_hot_cap_wcs | access_time_fast | at most 4 ns | 1.884 ns | met | 176.1 |
+| macro read path | access | sf_cold_cap_wcs | access_time | at most 12 ns | 7.508 ns | met | 180.8 |
+| macro read path | access | sf_cold_cap_bcs | access_time | at most 12 ns | 7.508 ns | met | 183.4 |
+| macro read path | access | fs_hot_cap_wcs | access_time_fast | at most 4 ns | 2.414 ns | met | 195.9 |
+| macro read path | access | fs_hot_cap_bcs | access_time_fast | at most 4 ns | 2.414 ns | met | 191.7 |
+| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 108.4 |
+| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 108.4 |
+| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 69.37 mV | met | 108.4 |
+| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.581 uA | met | 108.4 |
+| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 110.2 |
+| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 110.2 |
+| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 55.34 mV | met | 110.2 |
+| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.296 uA | met | 110.2 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 106.2 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 106.2 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 50.67 mV | met | 106.2 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.665 uA | met | 106.2 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 104.5 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 104.5 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 52.64 mV | met | 104.5 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.383 uA | met | 104.5 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 97.8 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 97.8 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 75.32 mV | met | 97.8 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.253 uA | met | 97.8 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | none | failed | 76.9 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | none | failed | 76.9 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_vmax_removal_well | at most 300 mV | none | failed | 76.9 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_vmax_removal_current | at most 8 uA | none | failed | 76.9 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 95.3 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 95.3 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 51.66 mV | met | 95.3 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.533 uA | met | 95.3 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 98.3 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 98.3 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 53.75 mV | met | 98.3 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.29 uA | met | 98.3 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 98.3 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 98.3 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 87.54 mV | met | 98.3 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.074 uA | met | 98.3 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 101.4 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 101.4 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 87.72 mV | met | 101.4 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.212 uA | met | 101.4 |
+| selector | vsel | ss_cold_cap_bcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 101.5 |
+| selector | vsel | ss_cold_cap_bcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 101.5 |
+| selector | vsel | ss_cold_cap_bcs | selector_vmax_removal_well | at most 300 mV | 64.09 mV | met | 101.5 |
+| selector | vsel | ss_cold_cap_bcs | selector_vmax_removal_current | at most 8 uA | 1.302 uA | met | 101.5 |
+| selector | vsel | ff_hot_cap_wcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 101.8 |
+| selector | vsel | ff_hot_cap_wcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 101.8 |
+| selector | vsel | ff_hot_cap_wcs | selector_vmax_removal_well | at most 300 mV | 95.69 mV | met | 101.8 |
+| selector | vsel | ff_hot_cap_wcs | selector_vmax_removal_current | at most 8 uA | 0.8436 uA | met | 101.8 |
+| selector | vsel | sf_cold_cap_wcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 94.1 |
+| selector | vsel | sf_cold_cap_wcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 94.1 |
+| selector | vsel | sf_cold_cap_wcs | selector_vmax_removal_well | at most 300 mV | 52.64 mV | met | 94.1 |
+| selector | vsel | sf_cold_cap_wcs | selector_vmax_removal_current | at most 8 uA | 1.383 uA | met | 94.1 |
+| selector | vsel | sf_cold_cap_bcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 93.8 |
+| selector | vsel | sf_cold_cap_bcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 93.8 |
+| selector | vsel | sf_cold_cap_bcs | selector_vmax_removal_well | at most 300 mV | 52.64 mV | met | 93.8 |
+| selector | vsel | sf_cold_cap_bcs | selector_vmax_removal_current | at most 8 uA | 1.383 uA | met | 93.8 |
+| selector | vsel | fs_hot_cap_wcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 105.3 |
+| selector | vsel | fs_hot_cap_wcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 105.3 |
+| selector | vsel | fs_hot_cap_wcs | selector_vmax_removal_well | at most 300 mV | 87.54 mV | met | 105.3 |
+| selector | vsel | fs_hot_cap_wcs | selector_vmax_removal_current | at most 8 uA | 1.074 uA | met | 105.3 |
+| selector | vsel | fs_hot_cap_bcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 109.1 |
+| selector | vsel | fs_hot_cap_bcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 109.1 |
+| selector | vsel | fs_hot_cap_bcs | selector_vmax_removal_well | at most 300 mV | 87.54 mV | met | 109.1 |
+| selector | vsel | fs_hot_cap_bcs | selector_vmax_removal_current | at most 8 uA | 1.074 uA | met | 109.1 |
+| selector | vsel_powerdown | ss_cold_vdd1.1_vmax1.14 | selector_powerdown_well | at most 300 mV | 196.7 mV | met | 43.5 |
+| selector | vsel_powerdown | ff_hot_vdd0.8_vmax1.26 | selector_powerdown_well | at most 300 mV | 156.7 mV | met | 43.5 |
+| selector | vsel_powerdown | sf_cold_vdd0.8_vmax1.14 | selector_powerdown_well | at most 300 mV | 185.8 mV | met | 46 |
+| selector | vsel_powerdown | sf_cold_vdd0.8_vmax1.26 | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 42.7 |
+| selector | vsel_powerdown | sf_cold_vdd1.1_vmax1.14 | selector_powerdown_well | at most 300 mV | 194.2 mV | met | 45.8 |
+| selector | vsel_powerdown | sf_cold_vdd1.1_vmax1.26 | selector_powerdown_well | at most 300 mV | 195.5 mV | met | 44.2 |
+| selector | vsel_powerdown | fs_hot_vdd0.8_vmax1.14 | selector_powerdown_well | at most 300 mV | 181.9 mV | met | 39 |
+| selector | vsel_powerdown | fs_hot_vdd0.8_vmax1.26 | selector_powerdown_well | at most 300 mV | 184.3 mV | met | 37.4 |
+| selector | vsel_powerdown | fs_hot_vdd1.1_vmax1.14 | selector_powerdown_well | at most 300 mV | 191.8 mV | met | 39.2 |
+| selector | vsel_powerdown | fs_hot_vdd1.1_vmax1.26 | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 41.3 |
+| selector | vsel_powerdown | ss_cold_cap_bcs | selector_powerdown_well | at most 300 mV | 190.9 mV | met | 41.1 |
+| selector | vsel_powerdown | ff_hot_cap_wcs | selector_powerdown_well | at most 300 mV | 157.8 mV | met | 39.8 |
+| selector | vsel_powerdown | sf_cold_cap_wcs | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 36.9 |
+| selector | vsel_powerdown | sf_cold_cap_bcs | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 37.3 |
+| selector | vsel_powerdown | fs_hot_cap_wcs | selector_powerdown_well | at most 300 mV | 191.8 mV | met | 37.4 |
+| selector | vsel_powerdown | fs_hot_cap_bcs | selector_powerdown_well | at most 300 mV | 191.8 mV | met | 37.1 |
 
 ## Misses and failures
 
 Each run with a case that did not meet its row, with what signoff said of it:
 
-- macro read path, access at ss_cold_vdd1.1_vmax1.14: access_time_fast failed. 1 of 1 runs gave no value: at ss_cold vdd=1.1 vmax=1.14, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.7724e-08, timestep = 1.25e-21: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/ss_cold_vdd1.1_vmax1.14/access/signoff/spec/access/ss_cold_vdd_1.1_vmax_1.14/run.log
-- macro read path, access at sf_cold_vdd0.8_vmax1.14: access_time failed. 1 of 1 runs gave no value: at sf_cold vdd=0.8 vmax=1.14, the post of bench access exited with 1: macro.py: 24 bits read wrong; see build/crossings/sf_cold_vdd0.8_vmax1.14/access/signoff/spec/access/sf_cold_vdd_0.8_vmax_1.14/post.log
-- macro read path, access at sf_cold_vdd0.8_vmax1.26: access_time failed. 1 of 1 runs gave no value: at sf_cold vdd=0.8 vmax=1.26, the post of bench access exited with 1: macro.py: 16 bits read wrong; see build/crossings/sf_cold_vdd0.8_vmax1.26/access/signoff/spec/access/sf_cold_vdd_0.8_vmax_1.26/post.log
-- macro read path, access at fs_hot_vdd1.1_vmax1.14: access_time_fast failed. 1 of 1 runs gave no value: at fs_hot vdd=1.1 vmax=1.14, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.18085e-08, timestep = 1.25e-21: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/fs_hot_vdd1.1_vmax1.14/access/signoff/spec/access/fs_hot_vdd_1.1_vmax_1.14/run.log
-- macro read path, access at ss_cold_cap_bcs: access_time failed. 1 of 1 runs gave no value: at ss_cold_cap_bcs vdd=0.8 vmax=1.14, the post of bench access exited with 1: macro.py: 24 bits read wrong; see build/crossings/ss_cold_cap_bcs_vdd0.8_vmax1.14/access/signoff/spec/access/ss_cold_cap_bcs_vdd_0.8_vmax_1.14/post.log
-- macro read path, access at sf_cold_cap_wcs: access_time failed. 1 of 1 runs gave no value: at sf_cold_cap_wcs vdd=0.8 vmax=1.26, the post of bench access exited with 1: macro.py: 24 bits read wrong; see build/crossings/sf_cold_cap_wcs_vdd0.8_vmax1.26/access/signoff/spec/access/sf_cold_cap_wcs_vdd_0.8_vmax_1.26/post.log
-- macro read path, access at sf_cold_cap_bcs: access_time failed. 1 of 1 runs gave no value: at sf_cold_cap_bcs vdd=0.8 vmax=1.26, the post of bench access exited with 1: macro.py: 24 bits read wrong; see build/crossings/sf_cold_cap_bcs_vdd0.8_vmax1.26/access/signoff/spec/access/sf_cold_cap_bcs_vdd_0.8_vmax_1.26/post.log
-- selector, vsel at sf_cold_vdd1.1_vmax1.26: selector_overlap_vdd_first failed, selector_overlap_vmax_first failed. 1 of 1 runs gave no value: at sf_cold vdd=1.1 vmax=1.26, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.66975e-06, timestep = 6.25e-22: trouble with node "xbufwr.net1", tran simulation(s) aborted and 1 more; see build/crossings/sf_cold_vdd1.1_vmax1.26/vsel/signoff/spec/vsel/sf_cold_vdd_1.1_vmax_1.26/run.log
+- selector, vsel at sf_cold_vdd1.1_vmax1.26: selector_overlap_vdd_first failed, selector_overlap_vmax_first failed, selector_vmax_removal_well failed, selector_vmax_removal_current failed. 1 of 1 runs gave no value: at sf_cold vdd=1.1 vmax=1.26, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.66975e-06, timestep = 6.25e-22: trouble with node "xbufwr.net1", tran simulation(s) aborted and 1 more; see build/crossings/sf_cold_vdd1.1_vmax1.26/vsel/signoff/spec/vsel/sf_cold_vdd_1.1_vmax_1.26/run.log
 
 ## Netlists
 
-The MD5 sum of each netlist, deck and controller source at the start of the runs. A file that changed while the runs went on lists each version with the benches that saw it. These changed: benches/readmm.sp, benches/stimulus/iret.inc, benches/vsel.sp, spice/dr_column.sp, spice/dr_replica.sp, spice/dr_vsel.sp.
+The MD5 sum of each netlist, deck and controller source at the start of the runs. A file that changed while the runs went on lists each version with the benches that saw it. These changed: benches/model_leak.sp, benches/model_read.sp, benches/wm.sp.
 
 | File | MD5 | Runs |
 |---|---|---|
 | benches/access.sp | 396b047d75e66746b7b49585a6911973 | all |
-| benches/column.sp | a7a764b09ca89ec228d674c08b2b66f2 | all |
-| benches/ctrl_io.sp | 41fac531bb806dc6f641ff78fd546b6d | all |
+| benches/column.sp | 6e045f83e5edd3ef6c00b72ba8362270 | all |
+| benches/ctrl_derate.sp | b513c7ccd02e98fd0e8eb3edfa0173b3 | all |
+| benches/ctrl_io.sp | e3dc02d31a288ef78ebac5909e5093b6 | all |
 | benches/fixture.inc | cf397946c736ee13f3367380e6320d90 | all |
 | benches/hold.sp | 0b3e4c35efafe4315b01e1ede923c9a1 | all |
 | benches/iret.sp | 1737c24583e7a8c678e637ad0accace1 | all |
 | benches/march.sp | dd852f1c6dd5e97352f1e7fc85b8a40a | all |
+| benches/model_leak.sp | 009d1bd2a32679bc617d742556fd6671 | 40: ctrl_io, hold, readmm, rsnm, wm |
+| benches/model_leak.sp | 6107cc31b82700679dcd9f8049bffaa8 | 2: readmm |
+| benches/model_leak.sp | e41fcc42323f94f687251c31fff0e9c7 | 52: access, readmm, vsel, vsel_powerdown |
+| benches/model_read.sp | cc70e24634e20d62e86ee9be5c2dca23 | 23: hold, rsnm, wm |
+| benches/model_read.sp | 2fd5d7e5fc243895c31e6da718bbbf16 | 31: access, ctrl_io, hold, readmm |
+| benches/model_read.sp | a027ecb3e30af5308d804d577a01831f | 40: access, vsel, vsel_powerdown |
+| benches/model_wake.sp | 2908d7256a551edf397076b076ed5b2a | all |
 | benches/power.sp | 6128304c764d162c748bf176d3bcae9f | all |
-| benches/readmm.sp | 1acc1372c2ae5bd0c731351e343bedb4 | 40: ctrl_io, hold, readmm, rsnm, wm |
-| benches/readmm.sp | 68586df32f7aa1aacedb4e7cfbb144cf | 1: readmm |
-| benches/readmm.sp | 7138870e9c7573d953650fe0a2e013ed | 5: readmm |
-| benches/readmm.sp | dcd32142021f1d781ebbd0943afd077b | 48: access, vsel, vsel_powerdown |
+| benches/readmm.sp | dcd32142021f1d781ebbd0943afd077b | all |
 | benches/rowdec.sp | 8ccbc38d51c28100316d37227fc2ec4a | all |
 | benches/rsnm.sp | cf2759dfedc723d9daab54573f46b70c | all |
-| benches/startup.sp | 5889c368da18604aec418cc9eecaf2ba | all |
-| benches/state.inc | 68f172b1fbda985ed6c5413fe032dd42 | all |
+| benches/startup.sp | 4f799d3bff03d166bbb0a0771e776f91 | all |
+| benches/state.inc | ec325c7e6855566d6d9486237abc8892 | all |
 | benches/state_column.inc | 6a30b4f34941994ff8da402f9505bb12 | all |
 | benches/state_powerup.inc | a55a4c45d2c0a4cbf74a11c9242a7178 | all |
 | benches/stimulus/access.inc | 27040c4711c72cd3381d3869741bf82e | all |
-| benches/stimulus/iret.inc | 8fa7399fae285de2b62e16595246c123 | 44: ctrl_io, hold, readmm, rsnm, wm |
-| benches/stimulus/iret.inc | 4a9c0dd6a1b7672009fbd000ae48f1ab | 50: access, readmm, vsel, vsel_powerdown |
+| benches/stimulus/iret.inc | 4a9c0dd6a1b7672009fbd000ae48f1ab | all |
 | benches/stimulus/march.inc | 3a9bedd05ee8f1615fd127bfbaca543e | all |
 | benches/stimulus/power.inc | a925f65d1f6f24e348aaa04cc8ba2fdd | all |
 | benches/stimulus/startup.inc | d7a56e73fe4e8729a655f401910e5c74 | all |
 | benches/stimulus/wake.inc | 973b4c07f114b92d16a2e56aaa2cf210 | all |
-| benches/vmax_ramp.sp | e30e957cc5f4ae155c87d95003d4585d | all |
-| benches/vsel.sp | 8d8a874cb67aa824c14e0c534c3f6855 | 56: access, ctrl_io, hold, readmm, rsnm, wm |
-| benches/vsel.sp | 90dd7307fc55f4fc83202f1ca68f90c7 | 38: access, vsel, vsel_powerdown |
+| benches/vmax_ramp.sp | c9d8ca2c6392b73af6f7849e1fbae910 | all |
+| benches/vsel.sp | 90dd7307fc55f4fc83202f1ca68f90c7 | all |
 | benches/vsel_powerdown.sp | 261c9c74a63c7940e65fa724ecf6ef35 | all |
 | benches/wake.sp | e2bbcf04147c52fb5796443882df51fc | all |
-| benches/wm.sp | 2d98b2aa7213c1138586687028c81792 | all |
-| rtl/dr_ctrl.sv | 23cdf7ebf4115a1afb8b7ee61fc879db | all |
+| benches/wm.sp | 2d98b2aa7213c1138586687028c81792 | 30: hold, rsnm, wm |
+| benches/wm.sp | ccd540345d9e5de2903f2fa9d1c0bb95 | 64: access, ctrl_io, readmm, vsel, vsel_powerdown |
+| rtl/dr_ctrl.sv | d76b393d5b545d6c791a5395194d39e1 | all |
 | rtl/dr_ctrl_cosim.sv | 0f5eb8a195fc818bb2d2e503350cd0c1 | all |
 | spice/dr_bitcell.sp | b096e1aae79f0d341749951a6b88fda0 | all |
 | spice/dr_colio.sp | 9e622ac0cdb18af9b3dd4abd45cd9f63 | all |
-| spice/dr_column.sp | 9dcbe0111f98253ace53bdc1e04d743c | 46: ctrl_io, hold, readmm, rsnm, wm |
-| spice/dr_column.sp | d8ee9fce2a28b3170b68148461fca900 | 48: access, vsel, vsel_powerdown |
+| spice/dr_column.sp | d8ee9fce2a28b3170b68148461fca900 | all |
 | spice/dr_ctrl_io.sp | 99765bf4d26c8fa8419fef1b03d2e716 | all |
 | spice/dr_logic.sp | 5d0e0c579f36f1e9f4e6d785675c2561 | all |
 | spice/dr_macro.sp | 7d1f56d3828f49149cb03411f4304a99 | all |
-| spice/dr_replica.sp | ebc8aeb82896cac9a5295ec366a382c0 | 46: ctrl_io, hold, readmm, rsnm, wm |
-| spice/dr_replica.sp | 31eb76aef15b8efc061bb3b5faa26d0f | 48: access, vsel, vsel_powerdown |
-| spice/dr_rowdec.sp | a2c1b1ebf9b152b8b0a17a0c96b51f75 | all |
+| spice/dr_replica.sp | 31eb76aef15b8efc061bb3b5faa26d0f | all |
+| spice/dr_rowdec.sp | 067b74efedb2287ea5c93cfd4c4e9024 | all |
 | spice/dr_sense.sp | 32d2229e73ebe5ee9b2e8fb283a3d153 | all |
-| spice/dr_vsel.sp | df111a3cde50a32d7a2cec2b0d3335b7 | 46: ctrl_io, hold, readmm, rsnm, wm |
-| spice/dr_vsel.sp | 76a546a549c1a408d6ea601d3685c953 | 10: access |
-| spice/dr_vsel.sp | 50173e6ef066b370c314a904160bd894 | 6: access |
-| spice/dr_vsel.sp | ba874b8a540fbd2fdeea11d195ed3bf9 | 32: vsel, vsel_powerdown |
+| spice/dr_vsel.sp | ba874b8a540fbd2fdeea11d195ed3bf9 | all |
 | spice/dr_vslice.sp | 4a901785e62e2cf75d914c20b473d0ac | all |

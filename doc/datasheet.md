@@ -12,7 +12,7 @@ Every figure on this page names its source:
 | schematic | a run of the block's hand-written netlist |
 | model | the timed model's tables, written by `scripts/model_bench.py` from block runs at each corner (the read path runs on the extracted column) |
 
-A value written as `{{figure: NAME}}` is taken from the sign-off run of `signoff run signoff/demandrail.toml` that releases the macro. The run and the source are given beside each one.
+The figures on this page come from the CI run of commit 915df36 on 2026-12-25: `.ci/run` on a clean clone, on 8 cores, with `signoff run signoff/demandrail.toml` for the macro and `signoff run signoff/column.toml` for the drawn column. Every row of that run was met except startup, whose fs_hot run stopped in the simulator, so the run ended SIGNOFF FAIL and the macro is not signed off; the open items stand in `signoff/pending`. The source of each figure is given beside it, and "CI run" below means that run.
 
 ## Operating conditions
 
@@ -139,41 +139,55 @@ Margins are mean minus 3 sigma over 40 fixed-seed samples with no trim. A stretc
 
 | Row | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| function: checkerboard and inverse, every word, every corner | 0 bits | {{figure: function}} | {{figure: function worst corner}} | extracted column, sign-off run |
-| access_time, VDD 0.8 V | 12 ns | {{figure: access_time}} | {{figure: access_time worst corner}} | extracted column, sign-off run |
-| access_time_fast, VDD 1.1 V (stretch) | 4 ns | {{figure: access_time_fast}} | {{figure: access_time_fast worst corner}} | extracted column, sign-off run |
-| read_snm | at least 100 mV | {{figure: read_snm}} | {{figure: read_snm worst point}} | schematic, sign-off run |
-| write_margin | at least 120 mV | {{figure: write_margin}} | {{figure: write_margin worst point}} | schematic, sign-off run |
-| hold_margin, VRET 0.665 V, 125 C (stretch) | at least 60 mV | {{figure: hold_margin}} | {{figure: hold_margin worst corner}} | schematic, sign-off run |
-| read_mismatch, farthest cell, 40 samples | 0 bits | {{figure: read_mismatch}} | tt, ss_cold, sf_cold | schematic, sign-off run |
-| wakeup, ss_cold | 50 ns | {{figure: wakeup}} | ss_cold | extracted column, sign-off run |
-| retention_current, ff_hot, VMAX 1.26 V | 8 uA | {{figure: retention_current}} | ff_hot | extracted column, sign-off run |
-| active_power, 50 MHz, tt | 200 uW | {{figure: active_power}} | tt | extracted column, sign-off run |
-| startup, both supply orders | 0 faults | {{figure: startup}} | {{figure: startup worst corner}} | extracted column, sign-off run |
+| function: checkerboard and inverse, every word, every corner | 0 bits | 0 bits | 0 at all five corners | extracted column, CI run |
+| access_time, VDD 0.8 V | 12 ns | 11.54 ns | ss_cold | extracted column, CI run |
+| access_time_fast, VDD 1.1 V (stretch) | 4 ns | 3.08 ns | ss_cold | extracted column, CI run |
+| read_snm | at least 100 mV | 169.5 mV | fs_hot, VDD 1.1 V, VMAX 1.14 V | schematic, CI run |
+| write_margin | at least 120 mV | 213.1 mV | sf_cold, VDD 1.1 V, VMAX 1.14 V | schematic, CI run |
+| hold_margin, VRET 0.665 V, 125 C (stretch) | at least 60 mV | 182.3 mV | fs_hot | schematic, CI run |
+| read_mismatch, farthest cell, 40 samples | 0 bits | 0 bits in 120 runs | tt, ss_cold, sf_cold | schematic, CI run |
+| wakeup, ss_cold | 50 ns | 31.59 ns | ss_cold | extracted column, CI run |
+| retention_current, ff_hot, VMAX 1.26 V | 8 uA | 4.28 uA | ff_hot | extracted column, CI run |
+| active_power, 50 MHz, tt | 200 uW | 97.7 uW | tt | extracted column, CI run |
+| startup, both supply orders | 0 faults | 0 faults at tt, ss_cold, ff_hot and sf_cold; fs_hot: no figure in this run, the simulator stopped; see signoff/pending | fs_hot not measured (time step too small at 1.245 us) | extracted column, CI run |
 
 The plots below are drawn by `scripts/datasheet_plots.py` from the same run, and each carries its source and run in its lower right corner.
 
 ### Read access time
 
-Whole macro, from the sign-off run's access bench (extracted column):
+Whole macro, from the CI run's access bench (extracted column):
 
 | Corner | VDD 0.8 V | VDD 1.1 V |
 |---|---|---|
-| tt | {{figure: access_time tt vdd=0.8}} | {{figure: access_time_fast tt vdd=1.1}} |
-| ss_cold | {{figure: access_time ss_cold vdd=0.8}} | {{figure: access_time_fast ss_cold vdd=1.1}} |
-| ff_hot | {{figure: access_time ff_hot vdd=0.8}} | {{figure: access_time_fast ff_hot vdd=1.1}} |
-| sf_cold | {{figure: access_time sf_cold vdd=0.8}} | {{figure: access_time_fast sf_cold vdd=1.1}} |
-| fs_hot | {{figure: access_time fs_hot vdd=0.8}} | {{figure: access_time_fast fs_hot vdd=1.1}} |
+| tt | 6.39 ns | 2.40 ns |
+| ss_cold | 11.54 ns | 3.08 ns |
+| ff_hot | 3.80 ns | 1.88 ns |
+| sf_cold | 7.51 ns | 2.39 ns |
+| fs_hot | 5.41 ns | 2.41 ns |
 
-Against VDD and temperature, from the model tables of the sign-off run's model bench (model, read path of the extracted column). Each corner keeps its own process, VMAX and VRET over the whole grid:
+Against VDD and temperature, from the model tables of the CI run's model bench (model, read path of the extracted column). Each corner keeps its own process, VMAX and VRET over the whole grid:
 
-{{figure: plots/access_time_tt.png}} model tables model/tables/dr_macro_tt.tab, sign-off run
+![Read access time at tt](plots/access_time_tt.png)
 
-{{figure: plots/access_time_ss_cold.png}} model tables model/tables/dr_macro_ss_cold.tab, sign-off run
+Source: model tables model/tables/dr_macro_tt.tab, CI run.
 
-{{figure: plots/access_time_ff_hot.png}} model tables model/tables/dr_macro_ff_hot.tab, sign-off run
+![Read access time at ss_cold](plots/access_time_ss_cold.png)
 
-The model's access time is held to the whole macro's at tt by row model_agreement (within 15%).
+Source: model tables model/tables/dr_macro_ss_cold.tab, CI run.
+
+![Read access time at ff_hot](plots/access_time_ff_hot.png)
+
+Source: model tables model/tables/dr_macro_ff_hot.tab, CI run.
+
+The model's access time is held to the whole macro's by three rows, each within 15%. At each corner the model bench replays the access bench's pattern through the controller and the model, and runs the whole macro itself at the same point:
+
+| Row | Corner | Point | Model | Whole macro | Difference |
+|---|---|---|---|---|---|
+| model_agreement | tt | VDD 1.1 V, 27 C | 2.412 ns | 2.396 ns | 0.67% |
+| model_agreement_slow | ss_cold | VDD 0.8 V, -40 C | 11.204 ns | 11.542 ns | 2.93% |
+| model_agreement_fast | ff_hot | VDD 1.1 V, 125 C | 1.884 ns | 1.884 ns | 0.02% |
+
+Source: bench model of the CI run (figures tacc_model_ns and tacc_transistor_ns), extracted column in the whole-macro runs. The model read every word right in all three (row model_read_errors, 0 reads).
 
 ### Cell margins
 
@@ -181,21 +195,29 @@ The worst value of each margin row at each corner:
 
 | Row | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| read_snm (mV) | {{figure: read_snm tt}} | {{figure: read_snm ss_cold}} | {{figure: read_snm ff_hot}} | {{figure: read_snm sf_cold}} | {{figure: read_snm fs_hot}} |
-| write_margin (mV) | {{figure: write_margin tt}} | {{figure: write_margin ss_cold}} | {{figure: write_margin ff_hot}} | {{figure: write_margin sf_cold}} | {{figure: write_margin fs_hot}} |
-| hold_margin (mV) | {{figure: hold_margin tt}} | {{figure: hold_margin ss_cold}} | {{figure: hold_margin ff_hot}} | {{figure: hold_margin sf_cold}} | {{figure: hold_margin fs_hot}} |
+| read_snm (mV) | 227.1 | 255.6 | 175.3 | 263.6 | 169.5 |
+| write_margin (mV) | 285.1 | 243.4 | 343.3 | 213.1 | 379.3 |
+| hold_margin (mV) | 214.9 | 212.1 | 217.2 | 244.9 | 182.3 |
 
-{{figure: plots/margins.png}} spec/values.csv of the sign-off run, schematic
+![Cell margins at each corner](plots/margins.png)
+
+Source: spec/values.csv of the CI run, schematic.
 
 The read and write margins are worst where the assist is smallest, at VDD 1.1 V and VMAX 1.14 V. The write margin is VMAX less the wordline voltage at which the cell flips, with the cell at VDD.
 
 The curves of the typical cell without mismatch, at tt (VDD 1.1 V, VMAX 1.2 V, VRET 0.7 V, 27 C):
 
-{{figure: plots/read_butterfly.png}} read butterfly, cell at VMAX and wordline at VDD, bench rsnm_curve of the sign-off run, schematic
+![Read butterfly at tt](plots/read_butterfly.png)
 
-{{figure: plots/hold_butterfly.png}} hold butterfly, cell at VRET and wordline low, bench hold_curve of the sign-off run, schematic
+Source: read butterfly, cell at VMAX and wordline at VDD, bench rsnm_curve of the CI run, schematic.
 
-{{figure: plots/write_margin_sweep.png}} write sweep, Q and QB against the wordline for a 0 written into each side, with the flip points and VMAX, bench wm_curve of the sign-off run, schematic
+![Hold butterfly at tt](plots/hold_butterfly.png)
+
+Source: hold butterfly, cell at VRET and wordline low, bench hold_curve of the CI run, schematic.
+
+![Write sweep at tt](plots/write_margin_sweep.png)
+
+Source: write sweep, Q and QB against the wordline for a 0 written into each side, with the flip points and VMAX, bench wm_curve of the CI run, schematic.
 
 The hold butterfly at tt is at VRET 0.7 V and 27 C, so it is wider than the hold_margin row, which is taken at VRET 0.665 V and 125 C.
 
@@ -203,15 +225,21 @@ The hold butterfly at tt is at VRET 0.7 V and 27 C, so it is wider than the hold
 
 | Figure | Value | Source |
 |---|---|---|
-| wake-up at ss_cold, VDD 0.8 V, -40 C | {{figure: wakeup}} | extracted column, sign-off run |
+| wake-up at ss_cold, VDD 0.8 V, -40 C | 31.59 ns | extracted column, CI run |
 
 Against VDD and temperature, from the model tables (model, selector run plus the read path of the extracted column). The model's wake-up time runs from RET falling at the macro to the end of a read started once VCS is within 10 mV of VMAX, so it is the settling time of VCS plus the access time. It leaves out the controller's WAKE cycle, which the whole-macro row includes.
 
-{{figure: plots/wake_time_tt.png}} model tables model/tables/dr_macro_tt.tab, sign-off run
+![Wake-up time at tt](plots/wake_time_tt.png)
 
-{{figure: plots/wake_time_ss_cold.png}} model tables model/tables/dr_macro_ss_cold.tab, sign-off run
+Source: model tables model/tables/dr_macro_tt.tab, CI run.
 
-{{figure: plots/wake_time_ff_hot.png}} model tables model/tables/dr_macro_ff_hot.tab, sign-off run
+![Wake-up time at ss_cold](plots/wake_time_ss_cold.png)
+
+Source: model tables model/tables/dr_macro_ss_cold.tab, CI run.
+
+![Wake-up time at ff_hot](plots/wake_time_ff_hot.png)
+
+Source: model tables model/tables/dr_macro_ff_hot.tab, CI run.
 
 ### Retention current
 
@@ -219,22 +247,28 @@ The retention current is the sum of the VDD, VMAX and VRET pin currents with CLK
 
 | Figure | Value | Source |
 |---|---|---|
-| retention current at ff_hot, VMAX 1.26 V, VRET 0.735 V, 125 C | {{figure: retention_current}} | extracted column, sign-off run |
-| VCS in retention, same run | {{figure: iret.vcs_mv}} | extracted column, sign-off run |
+| retention current at ff_hot, VMAX 1.26 V, VRET 0.735 V, 125 C | 4.28 uA | extracted column, CI run |
+| VCS in retention, same run | 734.1 mV | extracted column, CI run |
 
 Against temperature, from the model tables (model, block runs with the extracted column):
 
-{{figure: plots/retention_current_tt.png}} model tables model/tables/dr_macro_tt.tab, sign-off run
+![Retention current at tt](plots/retention_current_tt.png)
 
-{{figure: plots/retention_current_ss_cold.png}} model tables model/tables/dr_macro_ss_cold.tab, sign-off run
+Source: model tables model/tables/dr_macro_tt.tab, CI run.
 
-{{figure: plots/retention_current_ff_hot.png}} model tables model/tables/dr_macro_ff_hot.tab, sign-off run
+![Retention current at ss_cold](plots/retention_current_ss_cold.png)
+
+Source: model tables model/tables/dr_macro_ss_cold.tab, CI run.
+
+![Retention current at ff_hot](plots/retention_current_ff_hot.png)
+
+Source: model tables model/tables/dr_macro_ff_hot.tab, CI run.
 
 ### Active power
 
 | Figure | Value | Source |
 |---|---|---|
-| active power at 50 MHz, alternating read and write, tt | {{figure: active_power}} | extracted column, sign-off run |
+| active power at 50 MHz, alternating read and write, tt | 97.7 uW | extracted column, CI run |
 
 The power is the energy drawn from VDD, VMAX and VRET over the alternating cycles, by magnitude, divided by their time. The controller is not included.
 
@@ -242,10 +276,10 @@ The power is the energy drawn from VDD, VMAX and VRET over the alternating cycle
 
 | Figure | Value | Source |
 |---|---|---|
-| column, bounding box | {{figure: dr_column area_um2}} | drawn layout, `signoff/column.toml` extraction of the sign-off run |
-| bitline wiring, BL and BLB | {{figure: dr_column BL and BLB wiring}} | the same extraction |
-| VCS wiring | {{figure: dr_column VCS wiring}} | the same extraction |
-| macro, estimate | {{figure: macro area estimate}} | sixteen columns side by side plus an allowance of 60% for the row decoder, replica column, selector and controller pins, which are not drawn; an estimate, not a layout |
+| column, bounding box | 476.4 um2 (5.27 um by 90.4 um) | drawn layout, `signoff/column.toml` extraction of the CI run (figure dr_column.area_um2) |
+| bitline wiring, BL and BLB | 12.1 and 12.3 fF | the drawn column's extraction, as README.md gives it; the CI run reports only the column's total wiring, 205.1 fF |
+| VCS wiring | 25.5 fF | the same |
+| macro, estimate | about 12,000 um2 | sixteen columns side by side plus an allowance of 60% for the row decoder, replica column, selector and controller pins, which are not drawn; an estimate, not a layout |
 
 ### The drawn column
 
@@ -255,9 +289,9 @@ Bit 0 is drawn from the kit's device generators under the ordinary logic rules: 
 
 ## Redrawing the plots
 
-From the project's root, after the sign-off run and the model bench have written `model/tables/dr_macro_tt.tab`, `dr_macro_ss_cold.tab` and `dr_macro_ff_hot.tab`:
+From the project's root, after the sign-off run, and once `scripts/collect_tables.py` has copied the model bench's tables to `model/tables/dr_macro_tt.tab`, `dr_macro_ss_cold.tab` and `dr_macro_ff_hot.tab`:
 
-    python3 scripts/datasheet_plots.py --run build/signoff/demandrail --label "sign-off run, commit ..."
+    python3 scripts/datasheet_plots.py --run build/signoff/demandrail --label "CI run of commit 915df36, 2026-12-25"
 
 | Option | Default | Use |
 |---|---|---|

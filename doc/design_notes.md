@@ -32,6 +32,10 @@ Three ports differ from the architecture's table, and nothing else of its meanin
 
 **Access measure read a chained comparison.** `a > b != c` in Python is `(a > b) and (b != c)`, so the access measure reported a bit leaving its value when it had not. Fix: parentheses, and a test in tests/test_macro.py where a bit never moves.
 
+**Selector bench stopped at one crossing (open).** `make crossings` found the selector bench stopping with a time step too small at 5.67 us, at the WR input buffer's inner node, at sf_cold with VDD 1.1 V and VMAX 1.26 V, while VMAX rises through 0.84 V; both orders of the crossing lost their selector figures. Every node of the selector is quiet there, and a hand rerun of the run folder's deck with its output window from 5.5 us, which cuts ngspice's default maximum step from 260 ns to 6 ns, ran through the point. The stop is numerical; a maximum step in benches/vsel.sp is the mend, and it stands in signoff/pending until it has run at every corner.
+
+**Startup run stopped at fs_hot after the controller change.** In the CI run of 915df36 the startup run at fs_hot stopped with a time step too small at 1.245 us, as VMAX reaches its level after VDD, with no node named; the four other corners ran to their end, and all five had run to their end in `signoff sim` before the controller began to gate RDY with the VMAX flag. Hand reruns of the run folder's deck: a 13 ps delay in place of 10 ps in the controller's bridges ran through (so the stop sits in the event breakpoints that the bridges place), and so did a 0.7 ns maximum step with gear of order 2, both with 0 faults. Fix: the startup deck takes the 0.7 ns maximum step.
+
 ## Circuits
 
 **Floating bitlines never settled in retention.** The first iret run at ff_hot averaged pin currents of 3.3 uA in total, but a bitline still fell by 49 mV/us after 3 us of retention, heading for a level near VSS, so the figure could not be printed. At that rate it needs about 13 us more to move less than 1 mV/us, which is too long a simulation. Fix: dr_colio ties each bitline to VSS through a 0.15 um nMOS while RET is high. The final leakage is much the same as the floated level near VSS, the array settles at once, and a wake-up charges the bitlines back within the WAKE cycle. This adds the port RET to dr_colio and dr_column.
