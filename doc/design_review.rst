@@ -91,12 +91,12 @@ The plan of demandrail-sram was reviewed before design work by reviewers who had
      - CI time. About 24 s a whole-macro cycle plus a 177 s operating point put the march at 48 to 79 minutes a corner and CI at 80 minutes, against a 40-minute bar.
      - misses the CI target
      - Benches start from the defined state without an operating point, integrate with trap at xmu 0.4, and the small benches and the retention settling were shortened (doc/design_notes.md, Simulation time).
-     - The CI run's wall time and CPU minutes in README.md.
+     - Missed. The CI runs in README.md: 42 min 26 s and about 308 CPU-minutes (e0afcef), then 76 min 46 s and 479 CPU-minutes with the timed model, the controller's benches and flow added (915df36, with hand runs beside it), and 59 min 22 s and 387 CPU-minutes (7c1c835), against the 40-minute bar; the marches took up to 29 minutes against the 20-minute bar for one run.
    * - L4
      - Wordlines rise to 0.32 to 0.38 V while VDD ramps after VMAX, and the startup run stops with a time step too small at ss_cold and ff_hot.
      - fails in a chip
      - VWL follows VDD while the selector is not live, and the selector goes live only with VDD above VRET and both mode shifters at read.
-     - Row startup, met at every corner with the startup deck on gear integration (doc/design_notes.md, Startup run stopped at four corners).
+     - Row startup, met at every corner in the CI run of 7c1c835, with the startup deck on gear integration and a 0.7 ns maximum step (doc/design_notes.md, Startup run stopped at four corners, and Startup run stopped at fs_hot after the controller change).
    * - L5
      - The well sits 0.32 V below VRET at sf_cold as VMAX goes down after VDD.
      - fails in a chip

@@ -32,7 +32,7 @@ A read therefore sees a cell at the higher rail with a weaker access device, and
 
 ## Results
 
-Bit 0 of the macro is the drawn and extracted column (capacitance only); the other fifteen bits, the row decoder, replica column and selector are schematic, so every whole-macro figure below (march, access, wake, iret, power, startup, and the model bench's whole-macro run) comes from a run with the extracted column in bit 0, and the cell-margin, read-mismatch and block figures from the schematic. The figures come from the CI run of `.ci/run` on a clean clone of commit 915df36 on 2026-12-25 (8 cores), at the corner named. The margin rows are mean minus 3 sigma over 40 fixed-seed samples. [doc/datasheet.md](doc/datasheet.md) has the same figures for a chip team, with the timing diagrams and curves.
+Bit 0 of the macro is the drawn and extracted column (capacitance only); the other fifteen bits, the row decoder, replica column and selector are schematic, so every whole-macro figure below (march, access, wake, iret, power, startup, and the model bench's whole-macro run) comes from a run with the extracted column in bit 0, and the cell-margin, read-mismatch and block figures from the schematic. The figures come from the CI run of `.ci/run` on a clean clone of commit 7c1c835 on 2026-12-25 (8 cores), at the corner named; it ended SIGNOFF PASS for both configurations, and every figure in it equals the run of 915df36 before it except startup, which that run lacked at fs_hot. The margin rows are mean minus 3 sigma over 40 fixed-seed samples. [doc/datasheet.md](doc/datasheet.md) has the same figures for a chip team, with the timing diagrams and curves.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ Bit 0 of the macro is the drawn and extracted column (capacitance only); the oth
 | wakeup | 50 ns | 31.6 ns | ss_cold | met |
 | retention_current, VMAX 1.26 V | 8 uA | 4.28 uA | ff_hot | met |
 | active_power, 50 MHz | 200 uW | 97.7 uW | tt | met |
-| startup: both supply orders, reset, a write and a read | 0 faults | no figure: the fs_hot run stopped with a time step too small at 1.245 us, as VMAX reaches its level after VDD; the other four corners ran to their end | fs_hot | not measured in this run (see below) |
+| startup: both supply orders, reset, a write and a read | 0 faults | 0 (the 915df36 run stopped at fs_hot at 1.245 us; 7c1c835 gives the deck a 0.7 ns maximum step) | all five corners | met |
 | model_agreement: model against the whole macro | 15% | 0.67% (2.412 against 2.396 ns) | tt | met |
 | logic_bench: controller around the timed model | 0 checks | 0 | | met |
 | logic_reset: unknown controller outputs after reset | 0 outputs | 0 | | met |
@@ -73,7 +73,7 @@ The project's own rows:
 
 The planted faults (decoder A3 input, READY slip, reset-less write toggle, sense-amplifier tail in the model bench, and the layout slip in signoff/column.toml) were each caught in that run.
 
-Only SIGNOFF PASS from `signoff` means signed off, and the macro is not signed off: that run ended SIGNOFF FAIL on the startup run at fs_hot, and the items in `signoff/pending` stand open with their reasons. The startup row was met at all five corners in `signoff sim signoff/demandrail.toml startup` runs before the controller change that gates RDY with the VMAX flag; the fs_hot stop is in the simulator's event breakpoints (the XSPICE bridges' delays move it), and the design notes say what has been tried.
+Only SIGNOFF PASS from `signoff` means signed off. That run gave SIGNOFF PASS; the items in `signoff/pending` are design faults and a crossing stop found outside the sign-off rows, and stand open with their reasons.
 
 ## The drawn column
 
@@ -113,7 +113,7 @@ Each holds VDD 0.8, 0.9, 1.0 and 1.1 V against -40, 27 and 125 C. The model benc
 | setup slack, slow corner | 0.360 ns |
 | cell area | 816 um2 (synthesis), on a 15% utilised floorplan so that the platform's TopMetal1 straps fit |
 
-These come from `signoff sim signoff/demandrail.toml flow --corner tt` on 2026-12-24.
+These come from bench flow in the CI run of 915df36 on 2026-12-25, and match a `signoff sim signoff/demandrail.toml flow --corner tt` run of 2026-12-24.
 
 The kit's Liberty covers 1.08 to 1.32 V, so no timing run covers the controller at VDD 0.8 V. The macro's cycle at 0.8 V is 20 ns, four times the 5 ns that the flow closes at 1.08 V, and every path of the controller (the half-cycle paths into the CLK-fall flop too) scales with the period. A chain of fanout-of-4 kit inverters on slow models (`benches/ctrl_derate.sp`, run by hand) is 2.27 times slower at 0.8 V and 125 C and 3.25 times slower at 0.8 V and -40 C than at the slow Liberty point, so the slow corner's worst path (4.64 ns of the 5 ns, budgets and derate included) would take about 15.1 ns of the 20 ns, if the controller's paths slow down as that chain does. Wire delay and the input and output budgets of your chip at 0.8 V are not covered; time them with your own low-voltage views if you have them. The whole-macro benches run the controller as its RTL through d_cosim with kit output cells, so the synthesised gates' delay is not in their figures either.
 
@@ -138,7 +138,7 @@ The kit's Liberty covers 1.08 to 1.32 V, so no timing run covers the controller 
 | `make test` | the controller's Icarus testbench and the measurement tests |
 | `make corners` | `signoff run` over every configuration in `signoff/` |
 | `make column` | draws dr_column with Magic (`layout/dr_column.tcl`), extracts it and runs DRC, LVS and extraction through `signoff`, then measures the latch-up tie distance and the wide-line spacings (`scripts/layout_rules.py`) |
-| `make crossings` | runs each block's shortest bench at the ten supply crossings and the passive crossings, two runs at a time, and writes `doc/crossings.md` (about 2 hours of CPU, not in CI) |
+| `make crossings` | runs each block's shortest bench at the ten supply crossings and the passive crossings, two runs at a time, and writes `doc/crossings.md` (3.4 hours of CPU in its last run, not in CI) |
 | `make column-png` | redraws `doc/column_layout.png` from the layout |
 | `make model` | checks the timed model against its test tables, then runs the controller's logic bench around the model with each corner's committed tables |
 | `make datasheet-plots RUN=... LABEL=...` | redraws the plots in `doc/plots/` from a sign-off run's folder and the committed model tables, each marked with LABEL |
@@ -199,8 +199,18 @@ If your monitor cannot warn ahead of a VMAX fall, hold CE low for 4 cycles befor
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `tests/` | measurement tests and the controller's testbench |
 | `layout/` | the drawn column's Magic script |
-| `doc/` | design review, design notes, the supply crossings and the layout picture |
+| `model/` | the timed model, its replay bench for the model bench, and `tables/` with each corner's tables (generated by `scripts/model_bench.py`, copied from a CI run by `scripts/collect_tables.py`) |
+| `flow/` | the controller's OpenROAD flow: script, configuration, constraints and the per-corner timing script |
+| `doc/` | datasheet and its plots (`plots/`, generated by `scripts/datasheet_plots.py`), design review, design notes, the supply crossings and the layout picture |
 
 ## Continuous integration
 
-`.ci/run` installs what it needs, builds the controller and checks the generated netlists against their generators, runs `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and runs `make test`. It took 80 minutes on 8 cores (4,803 s), over the 30 minutes aimed at; the five marches and five startup runs set that time.
+`.ci/run` installs what it needs, builds the controller and checks the generated netlists against their generators, runs `signoff run` on each configuration in `signoff/` (the drawn column's beside the macro's), prints `signoff/pending` and runs `make test`.
+
+| CI run, clean clone, 8 cores | Wall time | CPU time, all runs | Verdict |
+|---|---|---|---|
+| commit e0afcef, 2026-12-24 | 42 min 26 s | about 308 CPU-minutes | the startup runs stopped at four corners on trap integration |
+| commit 915df36, 2026-12-25, with the timed model, the controller's benches and flow, and the datasheet's curve runs | 76 min 46 s (4,606 s) | 479 CPU-minutes (28,608 s user, 158 s system) | SIGNOFF FAIL: the startup run at fs_hot stopped at 1.245 us; every other row met and every planted fault caught; SIGNOFF PASS for signoff/column.toml; `make test` passed |
+| commit 7c1c835, 2026-12-25, the same with the startup deck's 0.7 ns maximum step | 59 min 22 s (3,562 s) | 387 CPU-minutes (23,128 s user, 111 s system) | SIGNOFF PASS for signoff/demandrail.toml and signoff/column.toml; every planted fault caught; `make test` passed |
+
+All miss the 40 minutes aimed at (the 915df36 run shared the machine with hand runs of the startup deck), and single runs exceed 20 minutes: the marches took up to 29 minutes each in the run of e0afcef, and the model bench 8 to 10 minutes of CPU a corner before it compares the model with a whole-macro run of its own. The whole-macro benches are CPU-bound at about 18 ms a Newton iteration of the macro's 3,000 PSP devices (doc/design_notes.md, Simulation time). CI is cut at 120 minutes.

@@ -12,7 +12,7 @@ Every figure on this page names its source:
 | schematic | a run of the block's hand-written netlist |
 | model | the timed model's tables, written by `scripts/model_bench.py` from block runs at each corner (the read path runs on the extracted column) |
 
-The figures on this page come from the CI run of commit 915df36 on 2026-12-25: `.ci/run` on a clean clone, on 8 cores, with `signoff run signoff/demandrail.toml` for the macro and `signoff run signoff/column.toml` for the drawn column. Every row of that run was met except startup, whose fs_hot run stopped in the simulator, so the run ended SIGNOFF FAIL and the macro is not signed off; the open items stand in `signoff/pending`. The source of each figure is given beside it, and "CI run" below means that run.
+The figures on this page come from the CI run of commit 915df36 on 2026-12-25: `.ci/run` on a clean clone, on 8 cores, with `signoff run signoff/demandrail.toml` for the macro and `signoff run signoff/column.toml` for the drawn column. The CI run of commit 7c1c835 later the same day, which changed only the startup deck's maximum step, gave the same figure for every row and 0 startup faults at every corner, and ended SIGNOFF PASS for both configurations. The source of each figure is given beside it, and "CI run" below means the run of 915df36 unless it names 7c1c835.
 
 ## Operating conditions
 
@@ -149,7 +149,7 @@ Margins are mean minus 3 sigma over 40 fixed-seed samples with no trim. A stretc
 | wakeup, ss_cold | 50 ns | 31.59 ns | ss_cold | extracted column, CI run |
 | retention_current, ff_hot, VMAX 1.26 V | 8 uA | 4.28 uA | ff_hot | extracted column, CI run |
 | active_power, 50 MHz, tt | 200 uW | 97.7 uW | tt | extracted column, CI run |
-| startup, both supply orders | 0 faults | 0 faults at tt, ss_cold, ff_hot and sf_cold; fs_hot: no figure in this run, the simulator stopped; see signoff/pending | fs_hot not measured (time step too small at 1.245 us) | extracted column, CI run |
+| startup, both supply orders | 0 faults | 0 faults at every corner | all five corners | extracted column, CI run of commit 7c1c835 (its startup deck takes a 0.7 ns maximum step; the 915df36 run stopped at fs_hot) |
 
 The plots below are drawn by `scripts/datasheet_plots.py` from the same run, and each carries its source and run in its lower right corner.
 

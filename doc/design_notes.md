@@ -34,7 +34,7 @@ Three ports differ from the architecture's table, and nothing else of its meanin
 
 **Selector bench stopped at one crossing (open).** `make crossings` found the selector bench stopping with a time step too small at 5.67 us, at the WR input buffer's inner node, at sf_cold with VDD 1.1 V and VMAX 1.26 V, while VMAX rises through 0.84 V; both orders of the crossing lost their selector figures. Every node of the selector is quiet there, and a hand rerun of the run folder's deck with its output window from 5.5 us, which cuts ngspice's default maximum step from 260 ns to 6 ns, ran through the point. The stop is numerical; a maximum step in benches/vsel.sp is the mend, and it stands in signoff/pending until it has run at every corner.
 
-**Startup run stopped at fs_hot after the controller change.** In the CI run of 915df36 the startup run at fs_hot stopped with a time step too small at 1.245 us, as VMAX reaches its level after VDD, with no node named; the four other corners ran to their end, and all five had run to their end in `signoff sim` before the controller began to gate RDY with the VMAX flag. Hand reruns of the run folder's deck: a 13 ps delay in place of 10 ps in the controller's bridges ran through (so the stop sits in the event breakpoints that the bridges place), and so did a 0.7 ns maximum step with gear of order 2, both with 0 faults. Fix: the startup deck takes the 0.7 ns maximum step.
+**Startup run stopped at fs_hot after the controller change.** In the CI run of 915df36 the startup run at fs_hot stopped with a time step too small at 1.245 us, as VMAX reaches its level after VDD, with no node named; the four other corners ran to their end, and all five had run to their end in `signoff sim` before the controller began to gate RDY with the VMAX flag. Hand reruns of the run folder's deck: a 13 ps delay in place of 10 ps in the controller's bridges ran through (so the stop sits in the event breakpoints that the bridges place), and so did a 0.7 ns maximum step with gear of order 2, both with 0 faults. Fix: the startup deck takes the 0.7 ns maximum step; the CI run of 7c1c835 then gave 0 faults at all five corners.
 
 ## Circuits
 
@@ -89,6 +89,8 @@ Three ports differ from the architecture's table, and nothing else of its meanin
 One PSP device evaluation costs about 4.6 to 6 us on this machine, so one Newton iteration of the whole macro (3,005 devices in dr_macro, about 3,100 with the bench's cells) takes about 18 ms, and the operating point alone about 20 s. A 100-inverter chain with a wave always moving took 4 us per device evaluation at 10 time points per ns.
 
 The march at ss_cold, timed first as the plan asks, took 36 minutes in the CI run with seven other runs beside it, and 33 minutes at typical when it ran nearly alone with trtol at 1; its limit in the configuration is 100 minutes. The whole CI run took 80 minutes (4,803 s) on 8 cores, set by the five marches and the five startup runs, against the 30 minutes aimed at. The plan's table expected 15 minutes a march. The access runs took 4 to 8 minutes, readmm about 40 s a sample, and the DC margin runs about 1 s.
+
+After the steps below, the CI run of e0afcef took 42 min 26 s and about 308 CPU-minutes, with the marches at up to 29 minutes each, the access runs 28 CPU-minutes in all, vmax_ramp 27, readmm 25, startup 23 and iret 17. The timed model (8 to 10 CPU-minutes a corner at three corners, and once more for its planted fault), the controller's benches and flow and the datasheet's curve runs brought the CI run of 915df36 to 76 min 46 s and 479 CPU-minutes with hand runs beside it, and the run of 7c1c835 to 59 min 22 s and 387 CPU-minutes. Both miss the 40-minute bar, and the march misses the 20-minute bar for one run; no further cut has been found that keeps every corner, word, bit and read.
 
 The steps below were each measured with ngspice's `rusage all` (or `/usr/bin/time` around `signoff sim`) on this 8-core machine with two to six other runs beside it. None removes a corner, sample, word, bit or read, or loosens a settling criterion.
 
