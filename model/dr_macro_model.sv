@@ -526,3 +526,39 @@ module dr_macro_model #(
             spoil(supply_fault(), 1'b0);
 
 endmodule
+
+// dr_macro_model_bus: the model with its address, data and Q pins as buses,
+// for benches that give the tables by +tables; the model itself is the
+// instance macro
+module dr_macro_model_bus (
+    input  logic        CLK,
+    input  logic        ENA,
+    input  logic        WE,
+    input  logic        WR,
+    input  logic        RET,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    output logic [15:0] Q,
+    output logic        VMAXOK,
+    input  real         VDD,
+    input  real         VMAX,
+    input  real         VRET,
+    input  real         TEMP,
+    output real         IRET_UA
+);
+
+    dr_macro_model macro (
+        .CLK, .ENA, .WE, .WR, .RET,
+        .A0(A[0]), .A1(A[1]), .A2(A[2]), .A3(A[3]),
+        .D0(D[0]), .D1(D[1]), .D2(D[2]), .D3(D[3]),
+        .D4(D[4]), .D5(D[5]), .D6(D[6]), .D7(D[7]),
+        .D8(D[8]), .D9(D[9]), .D10(D[10]), .D11(D[11]),
+        .D12(D[12]), .D13(D[13]), .D14(D[14]), .D15(D[15]),
+        .Q0(Q[0]), .Q1(Q[1]), .Q2(Q[2]), .Q3(Q[3]),
+        .Q4(Q[4]), .Q5(Q[5]), .Q6(Q[6]), .Q7(Q[7]),
+        .Q8(Q[8]), .Q9(Q[9]), .Q10(Q[10]), .Q11(Q[11]),
+        .Q12(Q[12]), .Q13(Q[13]), .Q14(Q[14]), .Q15(Q[15]),
+        .VMAXOK, .VDD, .VMAX, .VRET, .TEMP, .IRET_UA
+    );
+
+endmodule

@@ -52,20 +52,9 @@ module dr_macro_model_access_tb;
         .ENA, .WR, .RET, .RDY
     );
 
-    dr_macro_model model (
-        .CLK, .ENA, .WE, .WR, .RET,
-        .A0(address[0]), .A1(address[1]), .A2(address[2]), .A3(address[3]),
-        .D0(data[0]), .D1(data[1]), .D2(data[2]), .D3(data[3]),
-        .D4(data[4]), .D5(data[5]), .D6(data[6]), .D7(data[7]),
-        .D8(data[8]), .D9(data[9]), .D10(data[10]), .D11(data[11]),
-        .D12(data[12]), .D13(data[13]), .D14(data[14]), .D15(data[15]),
-        .Q0(q[0]), .Q1(q[1]), .Q2(q[2]), .Q3(q[3]),
-        .Q4(q[4]), .Q5(q[5]), .Q6(q[6]), .Q7(q[7]),
-        .Q8(q[8]), .Q9(q[9]), .Q10(q[10]), .Q11(q[11]),
-        .Q12(q[12]), .Q13(q[13]), .Q14(q[14]), .Q15(q[15]),
-        .VMAXOK,
-        .VDD(vdd), .VMAX(vmax), .VRET(vret), .TEMP(temp),
-        .IRET_UA(iret_ua)
+    dr_macro_model_bus model (
+        .CLK, .ENA, .WE, .WR, .RET, .A(address), .D(data), .Q(q), .VMAXOK,
+        .VDD(vdd), .VMAX(vmax), .VRET(vret), .TEMP(temp), .IRET_UA(iret_ua)
     );
 
     // ------------------------------------------------------------------
@@ -233,9 +222,9 @@ module dr_macro_model_access_tb;
         #(expect_of.size() * period_ns - $realtime);
         if (reads < 2)
             $fatal(1, "dr_macro_model_access_tb: the pattern has %0d reads, too few to measure", reads);
-        if (model.unsafe_accesses != 0)
+        if (model.macro.unsafe_accesses != 0)
             $fatal(1, "dr_macro_model_access_tb: the model refused %0d accesses (%s)",
-                   model.unsafe_accesses, model.unsafe_reason);
+                   model.macro.unsafe_accesses, model.macro.unsafe_reason);
         $display("dr_macro_model_access_tb: worst access %0.4f ns over %0d reads", worst_ns, measured);
         $finish;
     end

@@ -48,20 +48,9 @@ module dr_ctrl_logic_tb;
         .ENA, .WR, .RET, .RDY
     );
 
-    dr_macro_model model (
-        .CLK, .ENA, .WE, .WR, .RET,
-        .A0(address[0]), .A1(address[1]), .A2(address[2]), .A3(address[3]),
-        .D0(data[0]), .D1(data[1]), .D2(data[2]), .D3(data[3]),
-        .D4(data[4]), .D5(data[5]), .D6(data[6]), .D7(data[7]),
-        .D8(data[8]), .D9(data[9]), .D10(data[10]), .D11(data[11]),
-        .D12(data[12]), .D13(data[13]), .D14(data[14]), .D15(data[15]),
-        .Q0(q[0]), .Q1(q[1]), .Q2(q[2]), .Q3(q[3]),
-        .Q4(q[4]), .Q5(q[5]), .Q6(q[6]), .Q7(q[7]),
-        .Q8(q[8]), .Q9(q[9]), .Q10(q[10]), .Q11(q[11]),
-        .Q12(q[12]), .Q13(q[13]), .Q14(q[14]), .Q15(q[15]),
-        .VMAXOK,
-        .VDD(vdd), .VMAX(vmax), .VRET(vret), .TEMP(temp),
-        .IRET_UA(iret_ua)
+    dr_macro_model_bus model (
+        .CLK, .ENA, .WE, .WR, .RET, .A(address), .D(data), .Q(q), .VMAXOK,
+        .VDD(vdd), .VMAX(vmax), .VRET(vret), .TEMP(temp), .IRET_UA(iret_ua)
     );
 
     // clock: rises at 10, 30, 50 ns
@@ -183,14 +172,14 @@ module dr_ctrl_logic_tb;
     // every access the model answers with X, unless the bench caused it
     int excused_unsafe = 0;
     int model_unsafe = 0;
-    always @(model.unsafe_accesses) begin
+    always @(model.macro.unsafe_accesses) begin
         if (excused_unsafe > 0) begin
             excused_unsafe--;
-            $display("  expected X access at %0.3f ns: %s", $realtime, model.unsafe_reason);
+            $display("  expected X access at %0.3f ns: %s", $realtime, model.macro.unsafe_reason);
         end else begin
             model_unsafe++;
             fail($sformatf("the controller let through an access the model answers with X: %s",
-                           model.unsafe_reason));
+                           model.macro.unsafe_reason));
         end
     end
 
@@ -297,9 +286,9 @@ module dr_ctrl_logic_tb;
     int rises;
 
     initial begin
-        wait (model.tables_loaded);
+        wait (model.macro.tables_loaded);
         $display("dr_ctrl_logic_tb: corner %s, VDD %0.2f V, VMAX %0.2f V, VRET %0.3f V, %0.0f C",
-                 model.corner, vdd, vmax, vret, temp);
+                 model.macro.corner, vdd, vmax, vret, temp);
 
         // ------------------------------------------------------------------
         $display("dr_ctrl_logic_tb: power-up");

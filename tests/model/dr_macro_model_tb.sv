@@ -26,20 +26,9 @@ module dr_macro_model_tb;
     real         temp = 27.0;
     real         iret_ua;
 
-    dr_macro_model model (
-        .CLK, .ENA, .WE, .WR, .RET,
-        .A0(address[0]), .A1(address[1]), .A2(address[2]), .A3(address[3]),
-        .D0(data[0]), .D1(data[1]), .D2(data[2]), .D3(data[3]),
-        .D4(data[4]), .D5(data[5]), .D6(data[6]), .D7(data[7]),
-        .D8(data[8]), .D9(data[9]), .D10(data[10]), .D11(data[11]),
-        .D12(data[12]), .D13(data[13]), .D14(data[14]), .D15(data[15]),
-        .Q0(q[0]), .Q1(q[1]), .Q2(q[2]), .Q3(q[3]),
-        .Q4(q[4]), .Q5(q[5]), .Q6(q[6]), .Q7(q[7]),
-        .Q8(q[8]), .Q9(q[9]), .Q10(q[10]), .Q11(q[11]),
-        .Q12(q[12]), .Q13(q[13]), .Q14(q[14]), .Q15(q[15]),
-        .VMAXOK,
-        .VDD(vdd), .VMAX(vmax), .VRET(vret), .TEMP(temp),
-        .IRET_UA(iret_ua)
+    dr_macro_model_bus model (
+        .CLK, .ENA, .WE, .WR, .RET, .A(address), .D(data), .Q(q), .VMAXOK,
+        .VDD(vdd), .VMAX(vmax), .VRET(vret), .TEMP(temp), .IRET_UA(iret_ua)
     );
 
     // clock: rises at 10, 30, 50 ns
@@ -172,9 +161,9 @@ module dr_macro_model_tb;
     // an access the model must refuse, counted and answered with X
     task automatic check_refused_read(input logic [3:0] where, input string what);
         int counted;
-        counted = model.unsafe_accesses;
+        counted = model.macro.unsafe_accesses;
         check_read_unknown(where, what);
-        check(model.unsafe_accesses == counted + 1, $sformatf("%s: counted as an X access", what));
+        check(model.macro.unsafe_accesses == counted + 1, $sformatf("%s: counted as an X access", what));
     endtask
 
     function automatic logic [15:0] pattern(input int word);
@@ -213,19 +202,19 @@ module dr_macro_model_tb;
     int counted;
 
     initial begin
-        wait (model.tables_loaded);
-        $display("dr_macro_model_tb: corner %s", model.corner);
+        wait (model.macro.tables_loaded);
+        $display("dr_macro_model_tb: corner %s", model.macro.corner);
 
         // ------------------------------------------------------------------
         $display("dr_macro_model_tb: figures at the grid points");
         begin
             for (int v = 0; v < 4; v++)
                 for (int t = 0; t < 3; t++) begin
-                    check_close(model.access_time(vdds[v], temps[t]), tacc[3 * v + t],
+                    check_close(model.macro.access_time(vdds[v], temps[t]), tacc[3 * v + t],
                                 $sformatf("access_time(%0.1f, %0.0f)", vdds[v], temps[t]));
-                    check_close(model.wakeup_time(vdds[v], temps[t]), twake[3 * v + t],
+                    check_close(model.macro.wakeup_time(vdds[v], temps[t]), twake[3 * v + t],
                                 $sformatf("wakeup_time(%0.1f, %0.0f)", vdds[v], temps[t]));
-                    check_close(model.retention_current(vdds[v], temps[t]), iret[3 * v + t],
+                    check_close(model.macro.retention_current(vdds[v], temps[t]), iret[3 * v + t],
                                 $sformatf("retention_current(%0.1f, %0.0f)", vdds[v], temps[t]));
                 end
         end
@@ -233,27 +222,27 @@ module dr_macro_model_tb;
         // ------------------------------------------------------------------
         $display("dr_macro_model_tb: figures between the grid points");
         // halfway on VDD only, on TEMP only, and on both
-        check_close(model.access_time(0.85, 27.0), 8.5, "access_time(0.85, 27)");
-        check_close(model.wakeup_time(0.85, 27.0), 26.75, "wakeup_time(0.85, 27)");
-        check_close(model.retention_current(0.85, 27.0), 1.1, "retention_current(0.85, 27)");
-        check_close(model.access_time(0.8, 76.0), 11.0, "access_time(0.8, 76)");
-        check_close(model.wakeup_time(0.8, 76.0), 29.0, "wakeup_time(0.8, 76)");
-        check_close(model.retention_current(0.8, 76.0), 2.5, "retention_current(0.8, 76)");
-        check_close(model.access_time(0.95, 76.0), 6.625, "access_time(0.95, 76)");
-        check_close(model.wakeup_time(0.95, 76.0), 25.0, "wakeup_time(0.95, 76)");
-        check_close(model.retention_current(0.95, 76.0), 3.55, "retention_current(0.95, 76)");
+        check_close(model.macro.access_time(0.85, 27.0), 8.5, "access_time(0.85, 27)");
+        check_close(model.macro.wakeup_time(0.85, 27.0), 26.75, "wakeup_time(0.85, 27)");
+        check_close(model.macro.retention_current(0.85, 27.0), 1.1, "retention_current(0.85, 27)");
+        check_close(model.macro.access_time(0.8, 76.0), 11.0, "access_time(0.8, 76)");
+        check_close(model.macro.wakeup_time(0.8, 76.0), 29.0, "wakeup_time(0.8, 76)");
+        check_close(model.macro.retention_current(0.8, 76.0), 2.5, "retention_current(0.8, 76)");
+        check_close(model.macro.access_time(0.95, 76.0), 6.625, "access_time(0.95, 76)");
+        check_close(model.macro.wakeup_time(0.95, 76.0), 25.0, "wakeup_time(0.95, 76)");
+        check_close(model.macro.retention_current(0.95, 76.0), 3.55, "retention_current(0.95, 76)");
         // unequal fractions on the two axes: 0.3 of VDD, 0.25 of TEMP
-        check_close(model.access_time(0.83, -23.25), 8.35, "access_time(0.83, -23.25)");
-        check_close(model.wakeup_time(0.83, -23.25), 26.3875, "wakeup_time(0.83, -23.25)");
-        check_close(model.retention_current(0.83, -23.25), 0.6625, "retention_current(0.83, -23.25)");
+        check_close(model.macro.access_time(0.83, -23.25), 8.35, "access_time(0.83, -23.25)");
+        check_close(model.macro.wakeup_time(0.83, -23.25), 26.3875, "wakeup_time(0.83, -23.25)");
+        check_close(model.macro.retention_current(0.83, -23.25), 0.6625, "retention_current(0.83, -23.25)");
         // last segments: 0.7 of VDD, 0.75 of TEMP
-        check_close(model.access_time(1.07, 100.5), 4.7875, "access_time(1.07, 100.5)");
-        check_close(model.wakeup_time(1.07, 100.5), 22.8125, "wakeup_time(1.07, 100.5)");
-        check_close(model.retention_current(1.07, 100.5), 6.125, "retention_current(1.07, 100.5)");
+        check_close(model.macro.access_time(1.07, 100.5), 4.7875, "access_time(1.07, 100.5)");
+        check_close(model.macro.wakeup_time(1.07, 100.5), 22.8125, "wakeup_time(1.07, 100.5)");
+        check_close(model.macro.retention_current(1.07, 100.5), 6.125, "retention_current(1.07, 100.5)");
         // held at the grid's ends beyond them
-        check_close(model.access_time(0.7, 150.0), 12.0, "access_time(0.7, 150), held at (0.8, 125)");
-        check_close(model.access_time(1.2, -60.0), 3.5, "access_time(1.2, -60), held at (1.1, -40)");
-        check_close(model.retention_current(1.2, 150.0), 8.0, "retention_current(1.2, 150), held at (1.1, 125)");
+        check_close(model.macro.access_time(0.7, 150.0), 12.0, "access_time(0.7, 150), held at (0.8, 125)");
+        check_close(model.macro.access_time(1.2, -60.0), 3.5, "access_time(1.2, -60), held at (1.1, -40)");
+        check_close(model.macro.retention_current(1.2, 150.0), 8.0, "retention_current(1.2, 150), held at (1.1, 125)");
         // the exposed retention current follows VDD and TEMP
         vdd = 0.95;
         temp = 76.0;
@@ -322,36 +311,36 @@ module dr_macro_model_tb;
         idle();
         RET = 1'b1;
         idle(2);
-        counted = model.unsafe_accesses;
+        counted = model.macro.unsafe_accesses;
         check_read_unknown(4'd3, "read with RET high");
-        check(model.unsafe_accesses == counted + 1, "read with RET high counted as an X access");
+        check(model.macro.unsafe_accesses == counted + 1, "read with RET high counted as an X access");
         write(4'd9, 16'h5555);
-        check(model.unsafe_accesses == counted + 2, "write with RET high counted as an X access");
+        check(model.macro.unsafe_accesses == counted + 2, "write with RET high counted as an X access");
         // RET falls 5 ns before the read: 5 + 10 < 28
-        counted = model.unsafe_accesses;
+        counted = model.macro.unsafe_accesses;
         access_after_wake(1'b0, 4'd3, 16'h0000, 5.0);
         strobe(word);
         check(all_unknown(word), $sformatf("read 5 ns after RET falls gives X (%h)", word));
-        check(model.unsafe_accesses == counted + 1, "read 5 ns after RET falls counted as an X access");
+        check(model.macro.unsafe_accesses == counted + 1, "read 5 ns after RET falls counted as an X access");
         // 17 ns before the read: 17 + 10 < 28
         idle();
         RET = 1'b1;
         access_after_wake(1'b0, 4'd3, 16'h0000, 17.0);
         strobe(word);
         check(all_unknown(word), $sformatf("read 17 ns after RET falls gives X (%h)", word));
-        check(model.unsafe_accesses == counted + 2, "read 17 ns after RET falls counted as an X access");
+        check(model.macro.unsafe_accesses == counted + 2, "read 17 ns after RET falls counted as an X access");
         // 19 ns before the read: 19 + 10 > 28
         idle();
         RET = 1'b1;
         access_after_wake(1'b0, 4'd3, 16'h0000, 19.0);
         strobe(word);
         check(word === pattern(3), $sformatf("read 19 ns after RET falls gives %h (%h)", pattern(3), word));
-        check(model.unsafe_accesses == counted + 2, "read 19 ns after RET falls not counted");
+        check(model.macro.unsafe_accesses == counted + 2, "read 19 ns after RET falls not counted");
         // a write inside the wake-up time stores X
         idle();
         RET = 1'b1;
         access_after_wake(1'b1, 4'd10, 16'haaaa, 5.0);
-        check(model.unsafe_accesses == counted + 3, "write 5 ns after RET falls counted as an X access");
+        check(model.macro.unsafe_accesses == counted + 3, "write 5 ns after RET falls counted as an X access");
         idle(2);
         check_read_unknown(4'd10, "word written 5 ns after RET falls");
         check_read_unknown(4'd9, "word written with RET high");
@@ -382,9 +371,9 @@ module dr_macro_model_tb;
                     7: temp = 126.0;
                 endcase
                 check_refused_read(4'd12, $sformatf("read at %s", range_faults[fault]));
-                counted = model.unsafe_accesses;
+                counted = model.macro.unsafe_accesses;
                 write(4'd12, 16'h0000);
-                check(model.unsafe_accesses == counted + 1, $sformatf("write at %s counted", range_faults[fault]));
+                check(model.macro.unsafe_accesses == counted + 1, $sformatf("write at %s counted", range_faults[fault]));
                 next_setup();
                 nominal();
                 idle();
@@ -464,12 +453,12 @@ module dr_macro_model_tb;
         idle();
         check_read_unknown(4'd0, "write whose WR falls 3 ns into the high phase");
         write(4'd0, pattern(0));
-        counted = model.unsafe_accesses;
+        counted = model.macro.unsafe_accesses;
         wr_fault = WR_NONE;
         write(4'd0, 16'h0000);
         wr_fault = WR_RIGHT;
         idle();
-        check(model.unsafe_accesses == counted + 1, "write without WR counted as an X access");
+        check(model.macro.unsafe_accesses == counted + 1, "write without WR counted as an X access");
         check_read_unknown(4'd0, "write without WR");
         write(4'd0, pattern(0));
         // WR high at a read: the cell sees write bias
@@ -524,7 +513,7 @@ module dr_macro_model_tb;
         nominal();
         #1 check(VMAXOK === 1'b1, "VMAXOK high again at the nominal supplies");
 
-        $display("dr_macro_model_tb: %0d checks, %0d accesses answered with X", checks, model.unsafe_accesses);
+        $display("dr_macro_model_tb: %0d checks, %0d accesses answered with X", checks, model.macro.unsafe_accesses);
         $display("failures = %0d", failures);
         if (failures != 0)
             $fatal(1, "dr_macro_model_tb: %0d checks failed", failures);
