@@ -3,6 +3,11 @@
 .include ../spice/dr_vsel.sp
 .include ../spice/dr_vslice.sp
 
+* trtol 1, as the whole-macro decks run under XSPICE: at ngspice's 7 the
+* time step stayed at 0.5 ns into the well's take and the live latch's set,
+* and the run stopped there with a time step too small at three crossings
+.option trtol=1
+
 * run 1 raises VDD before VMAX and removes VMAX last; run 2 swaps the two
 .param tvdd=2u tvmax=5u tvddoff=20u tvmaxoff=11u ramp=1u edge=50p
 

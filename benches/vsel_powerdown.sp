@@ -4,6 +4,10 @@
 .include ../spice/dr_vslice.sp
 .include ../spice/dr_rowdec.sp
 
+* trtol 1, as in the selector bench, whose runs at ngspice's 7 stopped with
+* a time step too small at the well's take and the live latch's set
+.option trtol=1
+
 * The macro's startup sequence: VMAX then VDD, a write and a read, VDD then
 * VMAX removed with VRET kept, then VDD back before VMAX.
 

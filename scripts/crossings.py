@@ -33,6 +33,7 @@ BENCHES = [
     ("access", "macro read path"),
     ("vsel", "selector"),
     ("vsel_powerdown", "selector"),
+    ("vsel_retention", "selector"),
 ]
 
 # supply ends that no locked corner combines: (corner, VDD, VMAX, why)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: the timed model's tables from block runs, and its access time against the whole macro."""
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -39,6 +40,9 @@ SETTLE_SHARE = 0.02
 SETTLE_FLOOR_A = 1e-12
 # a selector line counts as high or low within this share of VMAX
 LEVEL_SHARE = 0.1
+# runs at once, each in its own folder on one thread: the whole-macro access
+# run, which takes longest, beside two of the table runs
+WORKERS = 3
 
 # ngspice lines that void a run
 SPICE_FAULTS = re.compile(
@@ -493,6 +497,11 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def in_order(futures):
+    """Results of a list of runs, in the order they were given."""
+    return [future.result() for future in futures]
+
+
 def bench():
     """Tables, whole macro and model; returns the figures to print."""
     corner, point, header, netlist, folder = environment()
@@ -501,45 +510,54 @@ def bench():
     say("blocks in dr_macro: " + ", ".join(f"{count} {block}" for block, count in counts.items()))
     points = grid_points(point)
     figures = {}
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS)
+    try:
+        # whole macro first, since it takes longest
+        say(f"whole-macro access deck with the extracted column in bit 0, beside the table runs ({WORKERS} at once)")
+        whole = pool.submit(transistor_access, run_folder(folder, "access"), header, netlist, point)
 
-    # read path
-    tacc = []
-    grid_errors = 0
-    for index, grid in enumerate(points):
-        errors, access = read_point(run_folder(folder, f"read_{index:02d}"), header, netlist, grid)
-        grid_errors += errors
-        tacc.append(access)
-        result = f"{errors} wrong reads" if errors else f"{access:.4f} ns"
-        say(f"read path at {grid['vdd']:g} V, {grid['temp']:g} C: {result}")
-    say(f"read path done, CPU time {cpu_seconds():.0f} s")
+        # read path
+        tacc = []
+        grid_errors = 0
+        reads = [pool.submit(read_point, run_folder(folder, f"read_{index:02d}"), header, netlist, grid)
+                 for index, grid in enumerate(points)]
+        for grid, (errors, access) in zip(points, in_order(reads)):
+            grid_errors += errors
+            tacc.append(access)
+            result = f"{errors} wrong reads" if errors else f"{access:.4f} ns"
+            say(f"read path at {grid['vdd']:g} V, {grid['temp']:g} C: {result}")
+        say(f"read path done, CPU time {cpu_seconds():.0f} s")
 
-    # wake-up and retention current, only for tables that can be written
-    tables = None
-    if grid_errors:
-        say(f"{grid_errors} wrong reads on the grid: no access time there, so no tables, wake-up or leakage runs")
-    else:
-        twake = []
-        for index, grid in enumerate(points):
-            settle = wake_point(run_folder(folder, f"wake_{index:02d}"), header, netlist, grid)
-            twake.append(settle + tacc[index])
-            say(f"wake-up at {grid['vdd']:g} V, {grid['temp']:g} C: VCS in {settle:.4f} ns, "
-                f"first read done {twake[-1]:.4f} ns after RET falls")
-        say(f"wake-up done, CPU time {cpu_seconds():.0f} s")
+        # wake-up and retention current, only for tables that can be written
+        tables = None
+        if grid_errors:
+            say(f"{grid_errors} wrong reads on the grid: no access time there, so no tables, wake-up or leakage runs")
+        else:
+            wakes = [pool.submit(wake_point, run_folder(folder, f"wake_{index:02d}"), header, netlist, grid)
+                     for index, grid in enumerate(points)]
+            leaks = [pool.submit(leak_point, run_folder(folder, f"leak_{index:02d}"), header, netlist, grid, counts)
+                     for index, grid in enumerate(points)]
+            twake = []
+            for index, (grid, settle) in enumerate(zip(points, in_order(wakes))):
+                twake.append(settle + tacc[index])
+                say(f"wake-up at {grid['vdd']:g} V, {grid['temp']:g} C: VCS in {settle:.4f} ns, "
+                    f"first read done {twake[-1]:.4f} ns after RET falls")
+            say(f"wake-up done, CPU time {cpu_seconds():.0f} s")
 
-        iret = []
-        for index, grid in enumerate(points):
-            current = leak_point(run_folder(folder, f"leak_{index:02d}"), header, netlist, grid, counts)
-            iret.append(current * 1e6)
-            say(f"retention current at {grid['vdd']:g} V, {grid['temp']:g} C: {iret[-1]:.5g} uA")
-        say(f"retention current done, CPU time {cpu_seconds():.0f} s")
+            iret = []
+            for grid, current in zip(points, in_order(leaks)):
+                iret.append(current * 1e6)
+                say(f"retention current at {grid['vdd']:g} V, {grid['temp']:g} C: {iret[-1]:.5g} uA")
+            say(f"retention current done, CPU time {cpu_seconds():.0f} s")
 
-        tables = folder / f"dr_macro_{corner}.tab"
-        tables.write_text(table_text(corner, point["vmax"], point["vret"], tacc, twake, iret))
-        say(f"wrote {tables}")
+            tables = folder / f"dr_macro_{corner}.tab"
+            tables.write_text(table_text(corner, point["vmax"], point["vret"], tacc, twake, iret))
+            say(f"wrote {tables}")
 
-    # whole macro
-    say("whole-macro access deck with the extracted column in bit 0")
-    macro_errors, transistor = transistor_access(run_folder(folder, "access"), header, netlist, point)
+        # whole macro
+        macro_errors, transistor = whole.result()
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
     if macro_errors:
         say(f"whole macro: {macro_errors} wrong reads")
     else:

@@ -141,6 +141,11 @@ XMALTRET VALT VDDGOOD VRET VALT sg13_lv_pmos w=2u l=0.13u
 * weak keepers, so the 0.665 V reset gate wins at sf_cold
 XMLIVEP LIVE LIVE_B VNW VNW sg13_lv_pmos w=0.15u l=1u
 XMLIVEBP LIVE_B LIVE VNW VNW sg13_lv_pmos w=0.15u l=1u
+* weak pull-down: in retention and during a write the set stack is off,
+* and LIVE_B alone drifted up to VMAXOK's trip within 0.6 ms at tt
+* Only on this side: a pull-down of LIVE as well made a full latch that
+* stalled the startup run at sf_cold on VRET alone.
+XMLIVEBN LIVE_B LIVE VSS VSS sg13_lv_nmos w=0.15u l=1u
 * set once VMAX holds the well, VDD counts as present and both shifters
 * show the read state
 XMSET1 LIVE_B VDDGOOD SET1 VSS sg13_lv_nmos w=0.5u l=0.13u

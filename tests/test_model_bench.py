@@ -393,7 +393,9 @@ def test_bench_prints_every_figure_when_all_reads_are_right(stand_ins, tmp_path,
     assert bench.main() == 0
     assert printed(capsys) == ["read_errors = 0", "tacc_model_ns = 2.3000", "tacc_transistor_ns = 2.4000",
                                "tacc_error_pct = 4.167"]
-    assert stand_ins == ["read"] * 12 + ["wake"] * 12 + ["leak"] * 12 + ["macro", "replay"]
+    # the runs go three at once, so only their counts and the replay's place are fixed
+    assert sorted(stand_ins[:-1]) == sorted(["read"] * 12 + ["wake"] * 12 + ["leak"] * 12 + ["macro"])
+    assert stand_ins[-1] == "replay"
     assert (tmp_path / "dr_macro_tt.tab").is_file()
 
 
@@ -402,7 +404,7 @@ def test_bench_counts_wrong_reads_and_leaves_out_what_they_spoil(stand_ins, tmp_
     assert bench.main() == 0
     # every grid point's read of one value, and no tables, wake-up, leakage or model
     assert printed(capsys) == ["read_errors = 12", "tacc_transistor_ns = 2.4000"]
-    assert stand_ins == ["read"] * 12 + ["macro"]
+    assert sorted(stand_ins) == sorted(["read"] * 12 + ["macro"])
     assert not (tmp_path / "dr_macro_tt.tab").exists()
 
 

@@ -33,7 +33,7 @@ The rows are judged as follows:
 
 ## Passives against transistors
 
-A kit passive is placed at spice/dr_vsel.sp:45. Each transistor corner is therefore crossed with the passive corners that it does not carry already, at its own VDD, VMAX and temperature, in the benches that hold that block (access, vsel, vsel_powerdown). The script adds these corners in build/crossings/passives.toml, a configuration that includes signoff/demandrail.toml.
+A kit passive is placed at spice/dr_vsel.sp:45. Each transistor corner is therefore crossed with the passive corners that it does not carry already, at its own VDD, VMAX and temperature, in the benches that hold that block (access, vsel, vsel_powerdown, vsel_retention). The script adds these corners in build/crossings/passives.toml, a configuration that includes signoff/demandrail.toml.
 
 | Crossing | Process | Passives | Temperature | VDD | VMAX |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ The plain SPICE capacitors in spice/dr_column.sp (3), spice/dr_macro.sp (27), sp
 
 ## Results
 
-142 cases met their row, 0 missed and 4 failed. The 94 runs took 3.35 h of CPU, from 2026-12-24 23:47 UTC to 2026-12-25 01:34 UTC.
+162 cases met their row, 0 missed and 0 failed. The 110 runs took 3.26 h of CPU, from 2026-12-24 23:47 UTC to 2026-12-25 06:45 UTC.
 
 | Row | Limit | Worst | At | Status | Cases |
 |---|---|---|---|---|---|
@@ -59,11 +59,12 @@ The plain SPICE capacitors in spice/dr_column.sp (3), spice/dr_macro.sp (27), sp
 | hold_margin (stretch) | at least 60 mV | 175.3 mV | fs_hot_vdd1.1_vmax1.26 | met | 10 met |
 | read_mismatch | at most 0 bits | 0 bits | ss_cold_vdd1.1_vmax1.14 | met | 10 met |
 | controller_pins | at most 0 checks | 0 checks | ss_cold_vdd1.1_vmax1.14 | met | 10 met |
-| selector_overlap_vdd_first | at most 0 ps | none | sf_cold_vdd1.1_vmax1.26 | failed | 15 met, 1 failed |
-| selector_overlap_vmax_first | at most 0 ps | none | sf_cold_vdd1.1_vmax1.26 | failed | 15 met, 1 failed |
-| selector_vmax_removal_well | at most 300 mV | none | sf_cold_vdd1.1_vmax1.26 | failed | 15 met, 1 failed |
-| selector_vmax_removal_current | at most 8 uA | none | sf_cold_vdd1.1_vmax1.26 | failed | 15 met, 1 failed |
+| selector_overlap_vdd_first | at most 0 ps | 0 ps | ss_cold_vdd1.1_vmax1.14 | met | 16 met |
+| selector_overlap_vmax_first | at most 0 ps | 0 ps | ss_cold_vdd1.1_vmax1.14 | met | 16 met |
+| selector_vmax_removal_well | at most 300 mV | 94.17 mV | ff_hot_cap_wcs | met | 16 met |
+| selector_vmax_removal_current | at most 8 uA | 1.681 uA | sf_cold_vdd0.8_vmax1.14 | met | 16 met |
 | selector_powerdown_well | at most 300 mV | 196.7 mV | ss_cold_vdd1.1_vmax1.14 | met | 16 met |
+| selector_retention_ready | at most 50 mV | 0.01541 mV | ff_hot_vdd0.8_vmax1.26 | met | 16 met |
 
 Rows marked open stand in signoff/pending.
 
@@ -135,96 +136,110 @@ Rows marked open stand in signoff/pending.
 | macro read path | access | sf_cold_cap_bcs | access_time | at most 12 ns | 7.508 ns | met | 183.4 |
 | macro read path | access | fs_hot_cap_wcs | access_time_fast | at most 4 ns | 2.414 ns | met | 195.9 |
 | macro read path | access | fs_hot_cap_bcs | access_time_fast | at most 4 ns | 2.414 ns | met | 191.7 |
-| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 108.4 |
-| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 108.4 |
-| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 69.37 mV | met | 108.4 |
-| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.581 uA | met | 108.4 |
-| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 110.2 |
-| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 110.2 |
-| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 55.34 mV | met | 110.2 |
-| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.296 uA | met | 110.2 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 106.2 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 106.2 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 50.67 mV | met | 106.2 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.665 uA | met | 106.2 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 104.5 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 104.5 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 52.64 mV | met | 104.5 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.383 uA | met | 104.5 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 97.8 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 97.8 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 75.32 mV | met | 97.8 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.253 uA | met | 97.8 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | none | failed | 76.9 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | none | failed | 76.9 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_vmax_removal_well | at most 300 mV | none | failed | 76.9 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_vmax_removal_current | at most 8 uA | none | failed | 76.9 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 95.3 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 95.3 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 51.66 mV | met | 95.3 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.533 uA | met | 95.3 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 98.3 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 98.3 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 53.75 mV | met | 98.3 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.29 uA | met | 98.3 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 98.3 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 98.3 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 87.54 mV | met | 98.3 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.074 uA | met | 98.3 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 101.4 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 101.4 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 87.72 mV | met | 101.4 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.212 uA | met | 101.4 |
-| selector | vsel | ss_cold_cap_bcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 101.5 |
-| selector | vsel | ss_cold_cap_bcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 101.5 |
-| selector | vsel | ss_cold_cap_bcs | selector_vmax_removal_well | at most 300 mV | 64.09 mV | met | 101.5 |
-| selector | vsel | ss_cold_cap_bcs | selector_vmax_removal_current | at most 8 uA | 1.302 uA | met | 101.5 |
-| selector | vsel | ff_hot_cap_wcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 101.8 |
-| selector | vsel | ff_hot_cap_wcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 101.8 |
-| selector | vsel | ff_hot_cap_wcs | selector_vmax_removal_well | at most 300 mV | 95.69 mV | met | 101.8 |
-| selector | vsel | ff_hot_cap_wcs | selector_vmax_removal_current | at most 8 uA | 0.8436 uA | met | 101.8 |
-| selector | vsel | sf_cold_cap_wcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 94.1 |
-| selector | vsel | sf_cold_cap_wcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 94.1 |
-| selector | vsel | sf_cold_cap_wcs | selector_vmax_removal_well | at most 300 mV | 52.64 mV | met | 94.1 |
-| selector | vsel | sf_cold_cap_wcs | selector_vmax_removal_current | at most 8 uA | 1.383 uA | met | 94.1 |
-| selector | vsel | sf_cold_cap_bcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 93.8 |
-| selector | vsel | sf_cold_cap_bcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 93.8 |
-| selector | vsel | sf_cold_cap_bcs | selector_vmax_removal_well | at most 300 mV | 52.64 mV | met | 93.8 |
-| selector | vsel | sf_cold_cap_bcs | selector_vmax_removal_current | at most 8 uA | 1.383 uA | met | 93.8 |
-| selector | vsel | fs_hot_cap_wcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 105.3 |
-| selector | vsel | fs_hot_cap_wcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 105.3 |
-| selector | vsel | fs_hot_cap_wcs | selector_vmax_removal_well | at most 300 mV | 87.54 mV | met | 105.3 |
-| selector | vsel | fs_hot_cap_wcs | selector_vmax_removal_current | at most 8 uA | 1.074 uA | met | 105.3 |
-| selector | vsel | fs_hot_cap_bcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 109.1 |
-| selector | vsel | fs_hot_cap_bcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 109.1 |
-| selector | vsel | fs_hot_cap_bcs | selector_vmax_removal_well | at most 300 mV | 87.54 mV | met | 109.1 |
-| selector | vsel | fs_hot_cap_bcs | selector_vmax_removal_current | at most 8 uA | 1.074 uA | met | 109.1 |
-| selector | vsel_powerdown | ss_cold_vdd1.1_vmax1.14 | selector_powerdown_well | at most 300 mV | 196.7 mV | met | 43.5 |
-| selector | vsel_powerdown | ff_hot_vdd0.8_vmax1.26 | selector_powerdown_well | at most 300 mV | 156.7 mV | met | 43.5 |
-| selector | vsel_powerdown | sf_cold_vdd0.8_vmax1.14 | selector_powerdown_well | at most 300 mV | 185.8 mV | met | 46 |
-| selector | vsel_powerdown | sf_cold_vdd0.8_vmax1.26 | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 42.7 |
-| selector | vsel_powerdown | sf_cold_vdd1.1_vmax1.14 | selector_powerdown_well | at most 300 mV | 194.2 mV | met | 45.8 |
-| selector | vsel_powerdown | sf_cold_vdd1.1_vmax1.26 | selector_powerdown_well | at most 300 mV | 195.5 mV | met | 44.2 |
-| selector | vsel_powerdown | fs_hot_vdd0.8_vmax1.14 | selector_powerdown_well | at most 300 mV | 181.9 mV | met | 39 |
-| selector | vsel_powerdown | fs_hot_vdd0.8_vmax1.26 | selector_powerdown_well | at most 300 mV | 184.3 mV | met | 37.4 |
-| selector | vsel_powerdown | fs_hot_vdd1.1_vmax1.14 | selector_powerdown_well | at most 300 mV | 191.8 mV | met | 39.2 |
-| selector | vsel_powerdown | fs_hot_vdd1.1_vmax1.26 | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 41.3 |
-| selector | vsel_powerdown | ss_cold_cap_bcs | selector_powerdown_well | at most 300 mV | 190.9 mV | met | 41.1 |
-| selector | vsel_powerdown | ff_hot_cap_wcs | selector_powerdown_well | at most 300 mV | 157.8 mV | met | 39.8 |
-| selector | vsel_powerdown | sf_cold_cap_wcs | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 36.9 |
-| selector | vsel_powerdown | sf_cold_cap_bcs | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 37.3 |
-| selector | vsel_powerdown | fs_hot_cap_wcs | selector_powerdown_well | at most 300 mV | 191.8 mV | met | 37.4 |
-| selector | vsel_powerdown | fs_hot_cap_bcs | selector_powerdown_well | at most 300 mV | 191.8 mV | met | 37.1 |
+| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 94.2 |
+| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 94.2 |
+| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 71.11 mV | met | 94.2 |
+| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.575 uA | met | 94.2 |
+| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 89.4 |
+| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 89.4 |
+| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 55.8 mV | met | 89.4 |
+| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.3 uA | met | 89.4 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 83.5 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 83.5 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 50.65 mV | met | 83.5 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.681 uA | met | 83.5 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 83.9 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 83.9 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 52.62 mV | met | 83.9 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.386 uA | met | 83.9 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 85.2 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 85.2 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 78.31 mV | met | 85.2 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.233 uA | met | 85.2 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 87.9 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 87.9 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 78.28 mV | met | 87.9 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.325 uA | met | 87.9 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 87.6 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 87.6 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 51.65 mV | met | 87.6 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.535 uA | met | 87.6 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 89.1 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 89.1 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 53.74 mV | met | 89.1 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.291 uA | met | 89.1 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 89.6 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 89.6 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 87.98 mV | met | 89.6 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.076 uA | met | 89.6 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 88.4 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 88.4 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 88.12 mV | met | 88.4 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.214 uA | met | 88.4 |
+| selector | vsel | ss_cold_cap_bcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 91.6 |
+| selector | vsel | ss_cold_cap_bcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 91.6 |
+| selector | vsel | ss_cold_cap_bcs | selector_vmax_removal_well | at most 300 mV | 64.06 mV | met | 91.6 |
+| selector | vsel | ss_cold_cap_bcs | selector_vmax_removal_current | at most 8 uA | 1.305 uA | met | 91.6 |
+| selector | vsel | ff_hot_cap_wcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 91.1 |
+| selector | vsel | ff_hot_cap_wcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 91.1 |
+| selector | vsel | ff_hot_cap_wcs | selector_vmax_removal_well | at most 300 mV | 94.17 mV | met | 91.1 |
+| selector | vsel | ff_hot_cap_wcs | selector_vmax_removal_current | at most 8 uA | 0.8457 uA | met | 91.1 |
+| selector | vsel | sf_cold_cap_wcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 87.6 |
+| selector | vsel | sf_cold_cap_wcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 87.6 |
+| selector | vsel | sf_cold_cap_wcs | selector_vmax_removal_well | at most 300 mV | 52.62 mV | met | 87.6 |
+| selector | vsel | sf_cold_cap_wcs | selector_vmax_removal_current | at most 8 uA | 1.386 uA | met | 87.6 |
+| selector | vsel | sf_cold_cap_bcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 91.2 |
+| selector | vsel | sf_cold_cap_bcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 91.2 |
+| selector | vsel | sf_cold_cap_bcs | selector_vmax_removal_well | at most 300 mV | 52.62 mV | met | 91.2 |
+| selector | vsel | sf_cold_cap_bcs | selector_vmax_removal_current | at most 8 uA | 1.386 uA | met | 91.2 |
+| selector | vsel | fs_hot_cap_wcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 85.7 |
+| selector | vsel | fs_hot_cap_wcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 85.7 |
+| selector | vsel | fs_hot_cap_wcs | selector_vmax_removal_well | at most 300 mV | 87.98 mV | met | 85.7 |
+| selector | vsel | fs_hot_cap_wcs | selector_vmax_removal_current | at most 8 uA | 1.076 uA | met | 85.7 |
+| selector | vsel | fs_hot_cap_bcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 86.2 |
+| selector | vsel | fs_hot_cap_bcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 86.2 |
+| selector | vsel | fs_hot_cap_bcs | selector_vmax_removal_well | at most 300 mV | 87.98 mV | met | 86.2 |
+| selector | vsel | fs_hot_cap_bcs | selector_vmax_removal_current | at most 8 uA | 1.076 uA | met | 86.2 |
+| selector | vsel_powerdown | ss_cold_vdd1.1_vmax1.14 | selector_powerdown_well | at most 300 mV | 196.7 mV | met | 31.8 |
+| selector | vsel_powerdown | ff_hot_vdd0.8_vmax1.26 | selector_powerdown_well | at most 300 mV | 156.9 mV | met | 30.6 |
+| selector | vsel_powerdown | sf_cold_vdd0.8_vmax1.14 | selector_powerdown_well | at most 300 mV | 185.8 mV | met | 32.7 |
+| selector | vsel_powerdown | sf_cold_vdd0.8_vmax1.26 | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 32.4 |
+| selector | vsel_powerdown | sf_cold_vdd1.1_vmax1.14 | selector_powerdown_well | at most 300 mV | 194.2 mV | met | 31.7 |
+| selector | vsel_powerdown | sf_cold_vdd1.1_vmax1.26 | selector_powerdown_well | at most 300 mV | 195.5 mV | met | 30.9 |
+| selector | vsel_powerdown | fs_hot_vdd0.8_vmax1.14 | selector_powerdown_well | at most 300 mV | 181.9 mV | met | 29.8 |
+| selector | vsel_powerdown | fs_hot_vdd0.8_vmax1.26 | selector_powerdown_well | at most 300 mV | 184.3 mV | met | 29.9 |
+| selector | vsel_powerdown | fs_hot_vdd1.1_vmax1.14 | selector_powerdown_well | at most 300 mV | 191.8 mV | met | 30.9 |
+| selector | vsel_powerdown | fs_hot_vdd1.1_vmax1.26 | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 30.2 |
+| selector | vsel_powerdown | ss_cold_cap_bcs | selector_powerdown_well | at most 300 mV | 190.9 mV | met | 30 |
+| selector | vsel_powerdown | ff_hot_cap_wcs | selector_powerdown_well | at most 300 mV | 158.2 mV | met | 29.5 |
+| selector | vsel_powerdown | sf_cold_cap_wcs | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 29.8 |
+| selector | vsel_powerdown | sf_cold_cap_bcs | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 29.7 |
+| selector | vsel_powerdown | fs_hot_cap_wcs | selector_powerdown_well | at most 300 mV | 191.8 mV | met | 29.5 |
+| selector | vsel_powerdown | fs_hot_cap_bcs | selector_powerdown_well | at most 300 mV | 191.8 mV | met | 29 |
+| selector | vsel_retention | ss_cold_vdd1.1_vmax1.14 | selector_retention_ready | at most 50 mV | 3.731e-05 mV | met | 2.3 |
+| selector | vsel_retention | ff_hot_vdd0.8_vmax1.26 | selector_retention_ready | at most 50 mV | 0.01541 mV | met | 2.2 |
+| selector | vsel_retention | sf_cold_vdd0.8_vmax1.14 | selector_retention_ready | at most 50 mV | 3.8e-05 mV | met | 2.3 |
+| selector | vsel_retention | sf_cold_vdd0.8_vmax1.26 | selector_retention_ready | at most 50 mV | 3.796e-05 mV | met | 2.6 |
+| selector | vsel_retention | sf_cold_vdd1.1_vmax1.14 | selector_retention_ready | at most 50 mV | 4.593e-05 mV | met | 2.4 |
+| selector | vsel_retention | sf_cold_vdd1.1_vmax1.26 | selector_retention_ready | at most 50 mV | 4.587e-05 mV | met | 2.5 |
+| selector | vsel_retention | fs_hot_vdd0.8_vmax1.14 | selector_retention_ready | at most 50 mV | 0.009205 mV | met | 2.5 |
+| selector | vsel_retention | fs_hot_vdd0.8_vmax1.26 | selector_retention_ready | at most 50 mV | 0.009206 mV | met | 2.3 |
+| selector | vsel_retention | fs_hot_vdd1.1_vmax1.14 | selector_retention_ready | at most 50 mV | 0.006227 mV | met | 2.3 |
+| selector | vsel_retention | fs_hot_vdd1.1_vmax1.26 | selector_retention_ready | at most 50 mV | 0.006227 mV | met | 2.3 |
+| selector | vsel_retention | ss_cold_cap_bcs | selector_retention_ready | at most 50 mV | 4.752e-05 mV | met | 2.1 |
+| selector | vsel_retention | ff_hot_cap_wcs | selector_retention_ready | at most 50 mV | 0.01159 mV | met | 1.9 |
+| selector | vsel_retention | sf_cold_cap_wcs | selector_retention_ready | at most 50 mV | 3.796e-05 mV | met | 2.8 |
+| selector | vsel_retention | sf_cold_cap_bcs | selector_retention_ready | at most 50 mV | 3.796e-05 mV | met | 2.8 |
+| selector | vsel_retention | fs_hot_cap_wcs | selector_retention_ready | at most 50 mV | 0.006227 mV | met | 2.5 |
+| selector | vsel_retention | fs_hot_cap_bcs | selector_retention_ready | at most 50 mV | 0.006227 mV | met | 2.5 |
 
 ## Misses and failures
 
-Each run with a case that did not meet its row, with what signoff said of it:
-
-- selector, vsel at sf_cold_vdd1.1_vmax1.26: selector_overlap_vdd_first failed, selector_overlap_vmax_first failed, selector_vmax_removal_well failed, selector_vmax_removal_current failed. 1 of 1 runs gave no value: at sf_cold vdd=1.1 vmax=1.26, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.66975e-06, timestep = 6.25e-22: trouble with node "xbufwr.net1", tran simulation(s) aborted and 1 more; see build/crossings/sf_cold_vdd1.1_vmax1.26/vsel/signoff/spec/vsel/sf_cold_vdd_1.1_vmax_1.26/run.log
+Every case met its row.
 
 ## Netlists
 
-The MD5 sum of each netlist, deck and controller source at the start of the runs. A file that changed while the runs went on lists each version with the benches that saw it. These changed: benches/model_leak.sp, benches/model_read.sp, benches/wm.sp.
+The MD5 sum of each netlist, deck and controller source at the start of the runs. A file that changed while the runs went on lists each version with the benches that saw it. These changed: benches/model_leak.sp, benches/model_read.sp, benches/startup.sp, benches/vsel.sp, benches/vsel_powerdown.sp, benches/wm.sp, spice/dr_vsel.sp.
 
 | File | MD5 | Runs |
 |---|---|---|
@@ -238,16 +253,17 @@ The MD5 sum of each netlist, deck and controller source at the start of the runs
 | benches/march.sp | dd852f1c6dd5e97352f1e7fc85b8a40a | all |
 | benches/model_leak.sp | 009d1bd2a32679bc617d742556fd6671 | 40: ctrl_io, hold, readmm, rsnm, wm |
 | benches/model_leak.sp | 6107cc31b82700679dcd9f8049bffaa8 | 2: readmm |
-| benches/model_leak.sp | e41fcc42323f94f687251c31fff0e9c7 | 52: access, readmm, vsel, vsel_powerdown |
+| benches/model_leak.sp | e41fcc42323f94f687251c31fff0e9c7 | 68: access, readmm, vsel, vsel_powerdown, vsel_retention |
 | benches/model_read.sp | cc70e24634e20d62e86ee9be5c2dca23 | 23: hold, rsnm, wm |
 | benches/model_read.sp | 2fd5d7e5fc243895c31e6da718bbbf16 | 31: access, ctrl_io, hold, readmm |
-| benches/model_read.sp | a027ecb3e30af5308d804d577a01831f | 40: access, vsel, vsel_powerdown |
+| benches/model_read.sp | a027ecb3e30af5308d804d577a01831f | 56: access, vsel, vsel_powerdown, vsel_retention |
 | benches/model_wake.sp | 2908d7256a551edf397076b076ed5b2a | all |
 | benches/power.sp | 6128304c764d162c748bf176d3bcae9f | all |
 | benches/readmm.sp | dcd32142021f1d781ebbd0943afd077b | all |
 | benches/rowdec.sp | 8ccbc38d51c28100316d37227fc2ec4a | all |
 | benches/rsnm.sp | cf2759dfedc723d9daab54573f46b70c | all |
-| benches/startup.sp | 4f799d3bff03d166bbb0a0771e776f91 | all |
+| benches/startup.sp | 4f799d3bff03d166bbb0a0771e776f91 | 62: access, ctrl_io, hold, readmm, rsnm, wm |
+| benches/startup.sp | 73ca78f49867c03c195f15c5c1f6820e | 48: vsel, vsel_powerdown, vsel_retention |
 | benches/state.inc | ec325c7e6855566d6d9486237abc8892 | all |
 | benches/state_column.inc | 6a30b4f34941994ff8da402f9505bb12 | all |
 | benches/state_powerup.inc | a55a4c45d2c0a4cbf74a11c9242a7178 | all |
@@ -258,11 +274,14 @@ The MD5 sum of each netlist, deck and controller source at the start of the runs
 | benches/stimulus/startup.inc | d7a56e73fe4e8729a655f401910e5c74 | all |
 | benches/stimulus/wake.inc | 973b4c07f114b92d16a2e56aaa2cf210 | all |
 | benches/vmax_ramp.sp | c9d8ca2c6392b73af6f7849e1fbae910 | all |
-| benches/vsel.sp | 90dd7307fc55f4fc83202f1ca68f90c7 | all |
-| benches/vsel_powerdown.sp | 261c9c74a63c7940e65fa724ecf6ef35 | all |
+| benches/vsel.sp | 90dd7307fc55f4fc83202f1ca68f90c7 | 62: access, ctrl_io, hold, readmm, rsnm, wm |
+| benches/vsel.sp | cd20a9ddeb6c2b989ef8928d49733a20 | 48: vsel, vsel_powerdown, vsel_retention |
+| benches/vsel_powerdown.sp | 261c9c74a63c7940e65fa724ecf6ef35 | 62: access, ctrl_io, hold, readmm, rsnm, wm |
+| benches/vsel_powerdown.sp | 0a47cd8e9c8f71645cff87ad17ff00e0 | 48: vsel, vsel_powerdown, vsel_retention |
+| benches/vsel_retention.sp | 7ac974f6e55d3a49d3cbea210192dbeb | all |
 | benches/wake.sp | e2bbcf04147c52fb5796443882df51fc | all |
 | benches/wm.sp | 2d98b2aa7213c1138586687028c81792 | 30: hold, rsnm, wm |
-| benches/wm.sp | ccd540345d9e5de2903f2fa9d1c0bb95 | 64: access, ctrl_io, readmm, vsel, vsel_powerdown |
+| benches/wm.sp | ccd540345d9e5de2903f2fa9d1c0bb95 | 80: access, ctrl_io, readmm, vsel, vsel_powerdown, vsel_retention |
 | rtl/dr_ctrl.sv | d76b393d5b545d6c791a5395194d39e1 | all |
 | rtl/dr_ctrl_cosim.sv | 0f5eb8a195fc818bb2d2e503350cd0c1 | all |
 | spice/dr_bitcell.sp | b096e1aae79f0d341749951a6b88fda0 | all |
@@ -274,5 +293,6 @@ The MD5 sum of each netlist, deck and controller source at the start of the runs
 | spice/dr_replica.sp | 31eb76aef15b8efc061bb3b5faa26d0f | all |
 | spice/dr_rowdec.sp | 067b74efedb2287ea5c93cfd4c4e9024 | all |
 | spice/dr_sense.sp | 32d2229e73ebe5ee9b2e8fb283a3d153 | all |
-| spice/dr_vsel.sp | ba874b8a540fbd2fdeea11d195ed3bf9 | all |
+| spice/dr_vsel.sp | ba874b8a540fbd2fdeea11d195ed3bf9 | 62: access, ctrl_io, hold, readmm, rsnm, wm |
+| spice/dr_vsel.sp | b9a1a94240b86693d2279a4bbb102ee7 | 48: vsel, vsel_powerdown, vsel_retention |
 | spice/dr_vslice.sp | 4a901785e62e2cf75d914c20b473d0ac | all |

@@ -121,6 +121,8 @@ Q[15:0]                       last read data                 X first read
 
 The wake-up time twake runs from the rise that samples RET_REQ low to the last Q bit of the first read. It is one clock period plus the access time at 50 MHz.
 
+A retention may last as long as you like. The selector holds its retention state with a static latch, so VMAXOK stays high and the controller stays in RETENTION: over one second of retention VMAXOK stays within 0.02 mV of VDD at every corner and supply crossing (bench vsel_retention, schematic; hand runs and `make crossings`).
+
 ### Power-up and VMAX
 
 VRET comes from your always-on domain and may be up long before VDD and VMAX, and either of those two may come first. In each partial state the startup bench checks that no wordline rises above 0.3 V, that no pin draws more than 8 uA averaged, and that no n-well sits more than 0.3 V below a p+ node in it (row startup). VMAXOK compares VMAX with VDD, so it can tell that VMAX is present but not that it is inside its range. The controller therefore leaves RESET only when VMAX_GOOD from your supply monitor is high as well, and your monitor must keep this contract:

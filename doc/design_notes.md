@@ -32,7 +32,7 @@ Three ports differ from the architecture's table, and nothing else of its meanin
 
 **Access measure read a chained comparison.** `a > b != c` in Python is `(a > b) and (b != c)`, so the access measure reported a bit leaving its value when it had not. Fix: parentheses, and a test in tests/test_macro.py where a bit never moves.
 
-**Selector bench stopped at one crossing (open).** `make crossings` found the selector bench stopping with a time step too small at 5.67 us, at the WR input buffer's inner node, at sf_cold with VDD 1.1 V and VMAX 1.26 V, while VMAX rises through 0.84 V; both orders of the crossing lost their selector figures. Every node of the selector is quiet there, and a hand rerun of the run folder's deck with its output window from 5.5 us, which cuts ngspice's default maximum step from 260 ns to 6 ns, ran through the point. The stop is numerical; a maximum step in benches/vsel.sp is the mend, and it stands in signoff/pending until it has run at every corner.
+**Selector benches stopped at the well's take.** `make crossings` found the selector bench stopping with a time step too small at 5.67 us at sf_cold with VDD 1.1 V and VMAX 1.26 V, and with the live latch's pull-down (Circuits) it stopped at ss_cold at 5.93 us and, on gear integration, at sf_cold with VDD 1.1 V and VMAX 1.14 V at 5.98 us: each time as VMAX took the well or the live latch set, always naming the WR input buffer's inner node, which is only the first node of the deck that fails the convergence test. A copy saving every node showed the cause: the selector decks hold no XSPICE device, so they ran at ngspice's trtol of 7, and the time step stayed at its 0.5 ns ceiling while UP moved 0.28 V a step; Newton then failed at the flip and did not recover at any smaller step. Maximum steps of 5, 2 and 1 ns (each above the 0.5 ns that the print step already sets) only moved the stop. Fix: the three selector decks set `.option trtol=1`, as the whole-macro decks run: the three failing cases and tt ran through (hand runs of the run folders' decks), at about 88 s of CPU a run against 60 to 90 s before, and `make crossings` then met all 48 selector cases (doc/crossings.md). The march's stops at trtol 7 (Simulation time) are of the same kind.
 
 **Startup run stopped at fs_hot after the controller change.** In the CI run of 915df36 the startup run at fs_hot stopped with a time step too small at 1.245 us, as VMAX reaches its level after VDD, with no node named; the four other corners ran to their end, and all five had run to their end in `signoff sim` before the controller began to gate RDY with the VMAX flag. Hand reruns of the run folder's deck: a 13 ps delay in place of 10 ps in the controller's bridges ran through (so the stop sits in the event breakpoints that the bridges place), and so did a 0.7 ns maximum step with gear of order 2, both with 0 faults. Fix: the startup deck takes the 0.7 ns maximum step; the CI run of 7c1c835 then gave 0 faults at all five corners.
 
@@ -68,7 +68,7 @@ Three ports differ from the architecture's table, and nothing else of its meanin
 
 **Drawn sense amplifier slow to resolve.** With the extracted column as bit 0, the access bench at ss_cold and VDD 0.8 V gave 15.1 ns, against 10.7 ns for the schematic bits. The drawn StrongARM stalled with OUTL near 0.3 V and OUTR near 0.6 V for 4 ns. The layout coupled OUTL to OUTR (3.4 fF), DQ and DQB to XR and XL (1.7 fF each) and OUTR to XL (0.9 fF), so the falling side dragged the rising one down to where the cross-coupled pMOS barely conducts; a schematic copy of the read-mismatch bench with those couplings added failed every read of 1, while 8.3 fF to ground on each output cost only 0.1 ns. Raising the replica's k from 2 to 3 moved the figure only from 15.11 to 14.86 ns and was undone. Fix: the latch's drains take the outer columns and each gate pair is joined in poly; OUTL and OUTR run on Metal5 at the edges; DQ and DQB run on Metal5 behind VSS lines; VSS Metal4 lines flank XL and XR; the output latch is drawn the same way. Every cross-coupling is now below 0.5 fF, and the access time is 11.54 ns (`signoff sim ... access --corner ss_cold --at vdd=0.8`, with the selector of the previous commit). Bit 0 is still 0.9 ns behind the schematic bits, mostly in the output latch and the Q buffer, and SAE couples 1.0 fF to OUTL against 0.48 fF to OUTR.
 
-**Selector's live latch has no static hold in retention (open).** The live latch is two cross-coupled weak pMOS; LIVE_B is pulled low by the set stack, whose last device is off in retention, so LIVE_B low is then held by charge alone. A hand probe of the selector's operating point in retention, started from the live state, puts LIVE_B at 0.55 V and VMAXOK at 0.28 V at tt. Over a long retention VMAXOK can therefore fall, the controller enters RESET and drops RET, and the array leaves retention unrequested and comes back into it through WAKE; the data is kept, since VCS rises. The retention benches last 1.5 us and do not see it. Weak nMOS pull-downs across the latch (0.15/1 um) held the live state at the operating point at tt and ff_hot, but at sf_cold and fs_hot the operating point lands on the latch's midpoint, which proves nothing for a symmetric latch, and at ss_cold it lands in the reset state; a transient of several milliseconds in retention stopped with a time step too small at an unpowered input buffer before it reached retention. The pull-downs were taken out again, and the item stands in signoff/pending (selector-retention-hold).
+**Selector's live latch had no static hold in retention.** The live latch was two cross-coupled weak pMOS, and LIVE_B was pulled low only by the set stack, whose last device is off in retention (and during a write). In retention LIVE_B was held low by charge alone, so over a long retention VMAXOK could fall, the controller would enter RESET and drop RET, and the array would leave retention unrequested. benches/vsel_retention.sp now holds the selector one second in retention from the read state and prints how far VMAXOK falls below VDD (row selector_retention_ready, at most 50 mV). With the old latch it gave 828 mV at tt (VMAXOK fell through VDD/2 after 0.57 ms), 777 mV at ss_cold and 800 mV at sf_cold; at ff_hot (0.07 mV) and fs_hot (0.01 mV) the set stack's own leakage held LIVE_B. Attempts: (1) weak nMOS pull-downs on both sides (0.15/1 um), judged at the operating point, which landed on the latch's midpoint at sf_cold and fs_hot and proved nothing; (2) the same pull-downs judged by the one-second run, which held VMAXOK within 0.012 mV at all five corners, but the full latch stalled the startup run at sf_cold at 38.4 ns on VRET alone and stopped it at ss_cold at 519 ns. Fix: one pull-down, on LIVE_B and gated by LIVE, which holds the live state and leaves the reset state to the reset devices as before: VMAXOK within 0.012 mV of VDD at all five corners (hand runs of the run folder's deck; `signoff sim ... vsel_retention --corner tt`). With it the startup, vsel_powerdown and vmax_ramp runs met their rows at all five corners (`signoff sim` at tt, hand runs of decks made from its run folder at the other four), but the selector bench stopped at ss_cold with a time step too small at 5.93 us, as the latch set in its second run (Benches and simulator, the well's take). A first form of the bench, a power-up before the retention, stopped with a time step too small at the unpowered WR buffer as VMAX ramped with 10 ms steps allowed, and an edge one second into the run stopped it the same way, so the bench starts from the operating point in the read state and ends in retention.
 
 ## Controller
 
@@ -105,6 +105,10 @@ The steps below were each measured with ngspice's `rusage all` (or `/usr/bin/tim
 Splitting the march into four parts side by side, each starting from reset with the array set to what the parts before it wrote, was built and dropped: the writes of each part were then read only through the next part's initial values, so a failed write went unseen. Closing each part with a read of all sixteen words keeps every write checked but makes the longest part 38 cycles against 70, and the whole march 114 cycles, which costs more CPU than it saves in wall time.
 
 Setting ngspice's trtol back to 7 (`xtrtol`) was tried again and refused: the access time moved by 4.4%. XSPICE therefore still holds trtol at 1, which is most of the rejected points.
+
+**KLU, and trtol once more.** On the first 300 ns of the march at ss_cold (hand runs of the CI run folder's deck with `rusage all`, four side by side), KLU in place of Sparse 1.3 took the same 3,017 time points and 12,898 iterations, cut the factor time from 28.8 to 9.2 s and the run from 326 to 291 s; every deck now names `klu` in the sign-off options. trtol 7 (`set xtrtol=7`) took 1,430 points and 7,422 iterations, 167 s with KLU, and whole marches at tt, ff_hot and fs_hot ran in 1,033, 931 and 1,000 s with 0 wrong bits, but the run stopped with a time step too small, cause unrecorded, at sf_cold at 193.2 ns (3.2 ns into the write of word 4, as row 4's shifter flipped with X 12 mV above VWL and Y coupled to -0.18 V) and at ss_cold at 432.6 ns (the first read). Gear integration, plain trap and 2 fF of shifter wiring only moved the sf_cold stop (173.1 ns, past 200 ns, 153.2 ns), and trtol 2 and 3 stopped at ss_cold at 134.6 and 374.7 ns. The access time at tt and VDD 1.1 V was 2.396 ns with trtol 1, 2.342 ns with trtol 7 and 2.388 ns with trtol 1 and reltol 1e-4, so trtol 1 is also the accurate choice there. The decks keep trtol 1.
+
+**Model bench time.** The model bench ran its 36 table runs and its whole-macro access run one after another, 8 minutes at tt, and once more for the planted sense-amplifier fault, when the other faults had long finished. Fix: three runs at once, each in its own folder on one thread, the whole-macro run first beside the table runs.
 
 **Read-mismatch bench time.** With the operating point and a 20 ps step a readmm run took 19 to 26 s of CPU. Starting from the defined state (uic) with a 50 ps maximum step halved it, but 60% of the time points still fell where nothing moves, before the read and after Q is latched. Fix: a 100 ps maximum step, with the error control resolving the read's edges, and a stop at 16.1 ns just after Q's sample: 8 to 10 s a run, with the split within 3.5% of the 20 ps run (hand runs of the run folder's deck with `rusage all`, tt and sf_cold, 3 seeds each).
 
