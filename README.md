@@ -32,7 +32,7 @@ A read therefore sees a cell at the higher rail with a weaker access device, and
 
 ## Results
 
-Bit 0 of the macro is the drawn and extracted column (capacitance only); the other fifteen bits, the row decoder, replica column and selector are schematic, so every whole-macro figure below (march, access, wake, iret, power, startup, and the model bench's whole-macro run) comes from a run with the extracted column in bit 0, and the cell-margin, read-mismatch and block figures from the schematic. The figures come from the CI run of `.ci/run` on a clean clone of commit 7c1c835 on 2026-12-25 (8 cores), at the corner named; it ended SIGNOFF PASS for both configurations, and every figure in it equals the run of 915df36 before it except startup, which that run lacked at fs_hot. The margin rows are mean minus 3 sigma over 40 fixed-seed samples. [doc/datasheet.md](doc/datasheet.md) has the same figures for a chip team, with the timing diagrams and curves.
+Bit 0 of the macro is the drawn and extracted column (capacitance only); the other fifteen bits, the row decoder, replica column and selector are schematic, so every whole-macro figure below (march, access, wake, iret, power, startup, and the model bench's whole-macro run) comes from a run with the extracted column in bit 0, and the cell-margin, read-mismatch and block figures from the schematic. The figures come from the CI run of `.ci/run` on a clean clone of commit 81cdd24 on 2026-12-25 (8 cores), at the corner named; it ended SIGNOFF PASS for both configurations. The margin rows are mean minus 3 sigma over 40 fixed-seed samples. [doc/datasheet.md](doc/datasheet.md) has the same figures for a chip team, with the timing diagrams and curves.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ Bit 0 of the macro is the drawn and extracted column (capacitance only); the oth
 | wakeup | 50 ns | 31.6 ns | ss_cold | met |
 | retention_current, VMAX 1.26 V | 8 uA | 4.28 uA | ff_hot | met |
 | active_power, 50 MHz | 200 uW | 97.7 uW | tt | met |
-| startup: both supply orders, reset, a write and a read | 0 faults | 0 (the 915df36 run stopped at fs_hot at 1.245 us; 7c1c835 gives the deck a 0.7 ns maximum step) | all five corners | met |
+| startup: both supply orders, reset, a write and a read | 0 faults | 0 | all five corners | met |
 | model_agreement: model against the whole macro | 15% | 0.67% (2.412 against 2.396 ns) | tt | met |
 | logic_bench: controller around the timed model | 0 checks | 0 | | met |
 | logic_reset: unknown controller outputs after reset | 0 outputs | 0 | | met |
@@ -60,9 +60,10 @@ The project's own rows:
 |---|---|---|---|---|
 | controller_pins: controller through its cosim bridges and output cells | 0 checks | 0 | all corners | met |
 | selector_overlap_vdd_first, selector_overlap_vmax_first | 0 ps | 0 ps | all corners | met |
-| selector_vmax_removal_well: p+ rail above the well as VMAX goes with VDD up | 300 mV | 95.7 mV | ff_hot | met |
+| selector_vmax_removal_well: p+ rail above the well as VMAX goes with VDD up | 300 mV | 94.2 mV | ff_hot | met |
 | selector_vmax_removal_current: into the VMAX pin as VMAX goes | 8 uA | 1.38 uA | sf_cold | met |
 | selector_powerdown_well | 300 mV | 191.8 mV | fs_hot | met |
+| selector_retention_ready: VMAXOK below VDD over one second of retention | 50 mV | 0.012 mV | ff_hot | met |
 | ready_vmax_ramp: accesses with VMAX below 1.14 V on a 10 us ramp | 0 | 0 | all corners | met |
 | decoder_select: each address selects its own wordline alone | 0 cycles | 0 | all corners | met |
 | model_agreement_slow: model against the whole macro, VDD 0.8 V, -40 C | 15% | 2.93% | ss_cold | met |
@@ -73,7 +74,7 @@ The project's own rows:
 
 The planted faults (decoder A3 input, READY slip, reset-less write toggle, sense-amplifier tail in the model bench, and the layout slip in signoff/column.toml) were each caught in that run.
 
-Only SIGNOFF PASS from `signoff` means signed off. That run gave SIGNOFF PASS; the items in `signoff/pending` are design faults and a crossing stop found outside the sign-off rows, and stand open with their reasons.
+Only SIGNOFF PASS from `signoff` means signed off. That run gave SIGNOFF PASS; `signoff/pending` holds one open item, the CI time below, which no sign-off row judges.
 
 ## The drawn column
 
@@ -212,5 +213,6 @@ If your monitor cannot warn ahead of a VMAX fall, hold CE low for 4 cycles befor
 | commit e0afcef, 2026-12-24 | 42 min 26 s | about 308 CPU-minutes | the startup runs stopped at four corners on trap integration |
 | commit 915df36, 2026-12-25, with the timed model, the controller's benches and flow, and the datasheet's curve runs | 76 min 46 s (4,606 s) | 479 CPU-minutes (28,608 s user, 158 s system) | SIGNOFF FAIL: the startup run at fs_hot stopped at 1.245 us; every other row met and every planted fault caught; SIGNOFF PASS for signoff/column.toml; `make test` passed |
 | commit 7c1c835, 2026-12-25, the same with the startup deck's 0.7 ns maximum step | 59 min 22 s (3,562 s) | 387 CPU-minutes (23,128 s user, 111 s system) | SIGNOFF PASS for signoff/demandrail.toml and signoff/column.toml; every planted fault caught; `make test` passed |
+| commit 81cdd24, 2026-12-25, with KLU in every deck, the model bench three runs at once, the selector's retention bench and its decks at trtol 1 | 44 min 12 s (2,652 s) | 324 CPU-minutes (19,314 s user, 101 s system) | SIGNOFF PASS for signoff/demandrail.toml (30 of 30 rows, 4 of 4 faults) and signoff/column.toml; `make test` passed |
 
-All miss the 40 minutes aimed at (the 915df36 run shared the machine with hand runs of the startup deck), and single runs exceed 20 minutes: the marches took up to 29 minutes each in the run of e0afcef, and the model bench 8 to 10 minutes of CPU a corner before it compares the model with a whole-macro run of its own. The whole-macro benches are CPU-bound at about 18 ms a Newton iteration of the macro's 3,000 PSP devices (doc/design_notes.md, Simulation time). CI is cut at 120 minutes.
+All miss the 40 minutes aimed at, and single runs exceed 20 minutes: in the run of 81cdd24 the five marches took 22 to 25 minutes each from the start, the retention-current run 17.5 minutes from minute 20, and the five vmax_ramp runs, 5 minutes each, ended the sign-off at minute 40; the planted faults then took 3 minutes, against 8 in the run of 7c1c835, and `make test` 36 s. The whole-macro benches are CPU-bound at about 18 ms a Newton iteration of the macro's 3,000 PSP devices, and their XSPICE controller holds ngspice's trtol at 1; trtol 7 halves a march but stops it at the cold corners (doc/design_notes.md, Simulation time). The open item stands in `signoff/pending` as ci-time. CI is cut at 120 minutes.

@@ -12,7 +12,7 @@ Every figure on this page names its source:
 | schematic | a run of the block's hand-written netlist |
 | model | the timed model's tables, written by `scripts/model_bench.py` from block runs at each corner (the read path runs on the extracted column) |
 
-The figures on this page come from the CI run of commit 915df36 on 2026-12-25: `.ci/run` on a clean clone, on 8 cores, with `signoff run signoff/demandrail.toml` for the macro and `signoff run signoff/column.toml` for the drawn column. The CI run of commit 7c1c835 later the same day, which changed only the startup deck's maximum step, gave the same figure for every row and 0 startup faults at every corner, and ended SIGNOFF PASS for both configurations. The source of each figure is given beside it, and "CI run" below means the run of 915df36 unless it names 7c1c835.
+The figures on this page come from the CI run of commit 81cdd24 on 2026-12-25: `.ci/run` on a clean clone, on 8 cores, with `signoff run signoff/demandrail.toml` for the macro and `signoff run signoff/column.toml` for the drawn column, which ended SIGNOFF PASS for both configurations. The source of each figure is given beside it.
 
 ## Operating conditions
 
@@ -151,7 +151,7 @@ Margins are mean minus 3 sigma over 40 fixed-seed samples with no trim. A stretc
 | wakeup, ss_cold | 50 ns | 31.59 ns | ss_cold | extracted column, CI run |
 | retention_current, ff_hot, VMAX 1.26 V | 8 uA | 4.28 uA | ff_hot | extracted column, CI run |
 | active_power, 50 MHz, tt | 200 uW | 97.7 uW | tt | extracted column, CI run |
-| startup, both supply orders | 0 faults | 0 faults at every corner | all five corners | extracted column, CI run of commit 7c1c835 (its startup deck takes a 0.7 ns maximum step; the 915df36 run stopped at fs_hot) |
+| startup, both supply orders | 0 faults | 0 faults at every corner | all five corners | extracted column, CI run |
 
 The plots below are drawn by `scripts/datasheet_plots.py` from the same run, and each carries its source and run in its lower right corner.
 
@@ -293,7 +293,7 @@ Bit 0 is drawn from the kit's device generators under the ordinary logic rules: 
 
 From the project's root, after the sign-off run, and once `scripts/collect_tables.py` has copied the model bench's tables to `model/tables/dr_macro_tt.tab`, `dr_macro_ss_cold.tab` and `dr_macro_ff_hot.tab`:
 
-    python3 scripts/datasheet_plots.py --run build/signoff/demandrail --label "CI run of commit 915df36, 2026-12-25"
+    python3 scripts/datasheet_plots.py --run build/signoff/demandrail --label "CI run of commit 81cdd24, 2026-12-25"
 
 | Option | Default | Use |
 |---|---|---|

@@ -90,7 +90,7 @@ One PSP device evaluation costs about 4.6 to 6 us on this machine, so one Newton
 
 The march at ss_cold, timed first as the plan asks, took 36 minutes in the CI run with seven other runs beside it, and 33 minutes at typical when it ran nearly alone with trtol at 1; its limit in the configuration is 100 minutes. The whole CI run took 80 minutes (4,803 s) on 8 cores, set by the five marches and the five startup runs, against the 30 minutes aimed at. The plan's table expected 15 minutes a march. The access runs took 4 to 8 minutes, readmm about 40 s a sample, and the DC margin runs about 1 s.
 
-After the steps below, the CI run of e0afcef took 42 min 26 s and about 308 CPU-minutes, with the marches at up to 29 minutes each, the access runs 28 CPU-minutes in all, vmax_ramp 27, readmm 25, startup 23 and iret 17. The timed model (8 to 10 CPU-minutes a corner at three corners, and once more for its planted fault), the controller's benches and flow and the datasheet's curve runs brought the CI run of 915df36 to 76 min 46 s and 479 CPU-minutes with hand runs beside it, and the run of 7c1c835 to 59 min 22 s and 387 CPU-minutes. Both miss the 40-minute bar, and the march misses the 20-minute bar for one run; no further cut has been found that keeps every corner, word, bit and read.
+After the steps below, the CI run of e0afcef took 42 min 26 s and about 308 CPU-minutes, with the marches at up to 29 minutes each, the access runs 28 CPU-minutes in all, vmax_ramp 27, readmm 25, startup 23 and iret 17. The timed model (8 to 10 CPU-minutes a corner at three corners, and once more for its planted fault), the controller's benches and flow and the datasheet's curve runs brought the CI run of 915df36 to 76 min 46 s and 479 CPU-minutes with hand runs beside it, and the run of 7c1c835 to 59 min 22 s and 387 CPU-minutes. Both miss the 40-minute bar, and the march misses the 20-minute bar for one run. With KLU and the model bench's three runs at once (below), the CI run of 81cdd24 took 44 min 12 s and 324 CPU-minutes: the marches 120 CPU-minutes (22 to 25 minutes each), startup 51, access 26, vmax_ramp 25, readmm 22, iret 17.5, the model bench 11 minutes of wall time over its three corners, and the planted faults 3 minutes of wall time against 8. The sign-off ended with the five vmax_ramp runs, which start last in the order of the rows, and the retention-current run, which starts at minute 20 and takes 17.5 minutes. No further cut has been found that keeps every corner, word, bit and read and the march's trtol of 1.
 
 The steps below were each measured with ngspice's `rusage all` (or `/usr/bin/time` around `signoff sim`) on this 8-core machine with two to six other runs beside it. None removes a corner, sample, word, bit or read, or loosens a settling criterion.
 
@@ -108,7 +108,7 @@ Setting ngspice's trtol back to 7 (`xtrtol`) was tried again and refused: the ac
 
 **KLU, and trtol once more.** On the first 300 ns of the march at ss_cold (hand runs of the CI run folder's deck with `rusage all`, four side by side), KLU in place of Sparse 1.3 took the same 3,017 time points and 12,898 iterations, cut the factor time from 28.8 to 9.2 s and the run from 326 to 291 s; every deck now names `klu` in the sign-off options. trtol 7 (`set xtrtol=7`) took 1,430 points and 7,422 iterations, 167 s with KLU, and whole marches at tt, ff_hot and fs_hot ran in 1,033, 931 and 1,000 s with 0 wrong bits, but the run stopped with a time step too small, cause unrecorded, at sf_cold at 193.2 ns (3.2 ns into the write of word 4, as row 4's shifter flipped with X 12 mV above VWL and Y coupled to -0.18 V) and at ss_cold at 432.6 ns (the first read). Gear integration, plain trap and 2 fF of shifter wiring only moved the sf_cold stop (173.1 ns, past 200 ns, 153.2 ns), and trtol 2 and 3 stopped at ss_cold at 134.6 and 374.7 ns. The access time at tt and VDD 1.1 V was 2.396 ns with trtol 1, 2.342 ns with trtol 7 and 2.388 ns with trtol 1 and reltol 1e-4, so trtol 1 is also the accurate choice there. The decks keep trtol 1.
 
-**Model bench time.** The model bench ran its 36 table runs and its whole-macro access run one after another, 8 minutes at tt, and once more for the planted sense-amplifier fault, when the other faults had long finished. Fix: three runs at once, each in its own folder on one thread, the whole-macro run first beside the table runs.
+**Model bench time.** The model bench ran its 36 table runs and its whole-macro access run one after another, 8 minutes at tt, and once more for the planted sense-amplifier fault, when the other faults had long finished. Fix: three runs at once, each in its own folder on one thread, the whole-macro run first beside the table runs. The bench then took at most 3.8 minutes a corner in the CI run of 81cdd24 with the same figures (2.412 against 2.396 ns at tt), and the faults 186 s against 481 s.
 
 **Read-mismatch bench time.** With the operating point and a 20 ps step a readmm run took 19 to 26 s of CPU. Starting from the defined state (uic) with a 50 ps maximum step halved it, but 60% of the time points still fell where nothing moves, before the read and after Q is latched. Fix: a 100 ps maximum step, with the error control resolving the read's edges, and a stop at 16.1 ns just after Q's sample: 8 to 10 s a run, with the split within 3.5% of the 20 ps run (hand runs of the run folder's deck with `rusage all`, tt and sf_cold, 3 seeds each).
 
