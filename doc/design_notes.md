@@ -90,7 +90,7 @@ One PSP device evaluation costs about 4.6 to 6 us on this machine, so one Newton
 
 The march at ss_cold, timed first as the plan asks, took 36 minutes in the CI run with seven other runs beside it, and 33 minutes at typical when it ran nearly alone with trtol at 1; its limit in the configuration is 100 minutes. The whole CI run took 80 minutes (4,803 s) on 8 cores, set by the five marches and the five startup runs, against the 30 minutes aimed at. The plan's table expected 15 minutes a march. The access runs took 4 to 8 minutes, readmm about 40 s a sample, and the DC margin runs about 1 s.
 
-After the steps below, the CI run of e0afcef took 42 min 26 s and about 308 CPU-minutes, with the marches at up to 29 minutes each, the access runs 28 CPU-minutes in all, vmax_ramp 27, readmm 25, startup 23 and iret 17. The timed model (8 to 10 CPU-minutes a corner at three corners, and once more for its planted fault), the controller's benches and flow and the datasheet's curve runs brought the CI run of 915df36 to 76 min 46 s and 479 CPU-minutes with hand runs beside it, and the run of 7c1c835 to 59 min 22 s and 387 CPU-minutes. Both miss the 40-minute bar, and the march misses the 20-minute bar for one run. With KLU and the model bench's three runs at once (below), the CI run of 81cdd24 took 44 min 12 s and 324 CPU-minutes: the marches 120 CPU-minutes (22 to 25 minutes each), startup 51, access 26, vmax_ramp 25, readmm 22, iret 17.5, the model bench 11 minutes of wall time over its three corners, and the planted faults 3 minutes of wall time against 8. The sign-off ended with the five vmax_ramp runs, which start last in the order of the rows, and the retention-current run, which starts at minute 20 and takes 17.5 minutes. No further cut has been found that keeps every corner, word, bit and read and the march's trtol of 1.
+After the steps below, the CI run of e0afcef took 42 min 26 s and about 308 CPU-minutes, with the marches at up to 29 minutes each, the access runs 28 CPU-minutes in all, vmax_ramp 27, readmm 25, startup 23 and iret 17. The timed model (8 to 10 CPU-minutes a corner at three corners, and once more for its planted fault), the controller's benches and flow and the datasheet's curve runs brought the CI run of 915df36 to 76 min 46 s and 479 CPU-minutes with hand runs beside it, and the run of 7c1c835 to 59 min 22 s and 387 CPU-minutes. Both miss the 40-minute bar, and the march misses the 20-minute bar for one run. With KLU and the model bench's three runs at once (below), the CI run of 81cdd24 took 44 min 12 s and 324 CPU-minutes: the marches 120 CPU-minutes (22 to 25 minutes each), startup 51, access 26, vmax_ramp 25, readmm 22, iret 17.5, the model bench 11 minutes of wall time over its three corners, and the planted faults 3 minutes of wall time against 8. The sign-off ended with the five vmax_ramp runs, which start last in the order of the rows, and the retention-current run, which starts at minute 20 and takes 17.5 minutes. No further cut has been found that keeps every corner, word, bit and read and the march's trtol of 1. With one other run beside it, the first 300 ns of the march at ss_cold took 300 s with KLU, so a whole march of 1,400 ns needs about 23 minutes even on a quiet machine; `.option bypass=1` left the iterations (12,898) and the time (300 s) unchanged, since the PSP devices come through OSDI, which does not bypass.
 
 The steps below were each measured with ngspice's `rusage all` (or `/usr/bin/time` around `signoff sim`) on this 8-core machine with two to six other runs beside it. None removes a corner, sample, word, bit or read, or loosens a settling criterion.
 
