@@ -48,7 +48,7 @@ The plain SPICE capacitors in spice/dr_column.sp (3), spice/dr_macro.sp (27), sp
 
 ## Results
 
-162 cases met their row, 0 missed and 0 failed. The 110 runs took 3.26 h of CPU, from 2026-12-24 23:47 UTC to 2026-12-25 06:45 UTC.
+162 cases met their row, 0 missed and 0 failed. The 110 runs took 3.09 h of CPU, from 2026-12-24 23:47 UTC to 2026-12-25 08:12 UTC.
 
 | Row | Limit | Worst | At | Status | Cases |
 |---|---|---|---|---|---|
@@ -120,22 +120,22 @@ Rows marked open stand in signoff/pending.
 | column read path | readmm | fs_hot_vdd0.8_vmax1.26 | read_mismatch | at most 0 bits | 0 bits | met | 565.7 |
 | column read path | readmm | fs_hot_vdd1.1_vmax1.14 | read_mismatch | at most 0 bits | 0 bits | met | 518 |
 | column read path | readmm | fs_hot_vdd1.1_vmax1.26 | read_mismatch | at most 0 bits | 0 bits | met | 517.8 |
-| macro read path | access | ss_cold_vdd1.1_vmax1.14 | access_time_fast | at most 4 ns | 3.082 ns | met | 184.7 |
-| macro read path | access | ff_hot_vdd0.8_vmax1.26 | access_time | at most 12 ns | 3.795 ns | met | 150.7 |
-| macro read path | access | sf_cold_vdd0.8_vmax1.14 | access_time | at most 12 ns | 7.451 ns | met | 165 |
-| macro read path | access | sf_cold_vdd0.8_vmax1.26 | access_time | at most 12 ns | 7.508 ns | met | 166.3 |
-| macro read path | access | sf_cold_vdd1.1_vmax1.14 | access_time_fast | at most 4 ns | 2.385 ns | met | 177.5 |
-| macro read path | access | sf_cold_vdd1.1_vmax1.26 | access_time_fast | at most 4 ns | 2.385 ns | met | 184.2 |
-| macro read path | access | fs_hot_vdd0.8_vmax1.14 | access_time | at most 12 ns | 5.407 ns | met | 171.8 |
-| macro read path | access | fs_hot_vdd0.8_vmax1.26 | access_time | at most 12 ns | 5.446 ns | met | 172.3 |
-| macro read path | access | fs_hot_vdd1.1_vmax1.14 | access_time_fast | at most 4 ns | 2.414 ns | met | 177.6 |
-| macro read path | access | fs_hot_vdd1.1_vmax1.26 | access_time_fast | at most 4 ns | 2.416 ns | met | 177.2 |
-| macro read path | access | ss_cold_cap_bcs | access_time | at most 12 ns | 11.54 ns | met | 183.7 |
-| macro read path | access | ff_hot_cap_wcs | access_time_fast | at most 4 ns | 1.884 ns | met | 176.1 |
-| macro read path | access | sf_cold_cap_wcs | access_time | at most 12 ns | 7.508 ns | met | 180.8 |
-| macro read path | access | sf_cold_cap_bcs | access_time | at most 12 ns | 7.508 ns | met | 183.4 |
-| macro read path | access | fs_hot_cap_wcs | access_time_fast | at most 4 ns | 2.414 ns | met | 195.9 |
-| macro read path | access | fs_hot_cap_bcs | access_time_fast | at most 4 ns | 2.414 ns | met | 191.7 |
+| macro read path | access | ss_cold_vdd1.1_vmax1.14 | access_time_fast | at most 4 ns | 3.082 ns | met | 149.6 |
+| macro read path | access | ff_hot_vdd0.8_vmax1.26 | access_time | at most 12 ns | 3.795 ns | met | 128.9 |
+| macro read path | access | sf_cold_vdd0.8_vmax1.14 | access_time | at most 12 ns | 7.451 ns | met | 143.9 |
+| macro read path | access | sf_cold_vdd0.8_vmax1.26 | access_time | at most 12 ns | 7.508 ns | met | 144.6 |
+| macro read path | access | sf_cold_vdd1.1_vmax1.14 | access_time_fast | at most 4 ns | 2.385 ns | met | 143.2 |
+| macro read path | access | sf_cold_vdd1.1_vmax1.26 | access_time_fast | at most 4 ns | 2.385 ns | met | 144.3 |
+| macro read path | access | fs_hot_vdd0.8_vmax1.14 | access_time | at most 12 ns | 5.407 ns | met | 128.5 |
+| macro read path | access | fs_hot_vdd0.8_vmax1.26 | access_time | at most 12 ns | 5.446 ns | met | 127.1 |
+| macro read path | access | fs_hot_vdd1.1_vmax1.14 | access_time_fast | at most 4 ns | 2.414 ns | met | 131.6 |
+| macro read path | access | fs_hot_vdd1.1_vmax1.26 | access_time_fast | at most 4 ns | 2.416 ns | met | 131.5 |
+| macro read path | access | ss_cold_cap_bcs | access_time | at most 12 ns | 11.54 ns | met | 143.2 |
+| macro read path | access | ff_hot_cap_wcs | access_time_fast | at most 4 ns | 1.884 ns | met | 139.1 |
+| macro read path | access | sf_cold_cap_wcs | access_time | at most 12 ns | 7.508 ns | met | 146.1 |
+| macro read path | access | sf_cold_cap_bcs | access_time | at most 12 ns | 7.508 ns | met | 146.7 |
+| macro read path | access | fs_hot_cap_wcs | access_time_fast | at most 4 ns | 2.414 ns | met | 141.1 |
+| macro read path | access | fs_hot_cap_bcs | access_time_fast | at most 4 ns | 2.414 ns | met | 142.8 |
 | selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 94.2 |
 | selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 94.2 |
 | selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 71.11 mV | met | 94.2 |
@@ -255,15 +255,15 @@ The MD5 sum of each netlist, deck and controller source at the start of the runs
 | benches/model_leak.sp | 6107cc31b82700679dcd9f8049bffaa8 | 2: readmm |
 | benches/model_leak.sp | e41fcc42323f94f687251c31fff0e9c7 | 68: access, readmm, vsel, vsel_powerdown, vsel_retention |
 | benches/model_read.sp | cc70e24634e20d62e86ee9be5c2dca23 | 23: hold, rsnm, wm |
-| benches/model_read.sp | 2fd5d7e5fc243895c31e6da718bbbf16 | 31: access, ctrl_io, hold, readmm |
-| benches/model_read.sp | a027ecb3e30af5308d804d577a01831f | 56: access, vsel, vsel_powerdown, vsel_retention |
+| benches/model_read.sp | 2fd5d7e5fc243895c31e6da718bbbf16 | 23: ctrl_io, hold, readmm |
+| benches/model_read.sp | a027ecb3e30af5308d804d577a01831f | 64: access, vsel, vsel_powerdown, vsel_retention |
 | benches/model_wake.sp | 2908d7256a551edf397076b076ed5b2a | all |
 | benches/power.sp | 6128304c764d162c748bf176d3bcae9f | all |
 | benches/readmm.sp | dcd32142021f1d781ebbd0943afd077b | all |
 | benches/rowdec.sp | 8ccbc38d51c28100316d37227fc2ec4a | all |
 | benches/rsnm.sp | cf2759dfedc723d9daab54573f46b70c | all |
-| benches/startup.sp | 4f799d3bff03d166bbb0a0771e776f91 | 62: access, ctrl_io, hold, readmm, rsnm, wm |
-| benches/startup.sp | 73ca78f49867c03c195f15c5c1f6820e | 48: vsel, vsel_powerdown, vsel_retention |
+| benches/startup.sp | 4f799d3bff03d166bbb0a0771e776f91 | 46: ctrl_io, hold, readmm, rsnm, wm |
+| benches/startup.sp | 73ca78f49867c03c195f15c5c1f6820e | 64: access, vsel, vsel_powerdown, vsel_retention |
 | benches/state.inc | ec325c7e6855566d6d9486237abc8892 | all |
 | benches/state_column.inc | 6a30b4f34941994ff8da402f9505bb12 | all |
 | benches/state_powerup.inc | a55a4c45d2c0a4cbf74a11c9242a7178 | all |
@@ -274,10 +274,10 @@ The MD5 sum of each netlist, deck and controller source at the start of the runs
 | benches/stimulus/startup.inc | d7a56e73fe4e8729a655f401910e5c74 | all |
 | benches/stimulus/wake.inc | 973b4c07f114b92d16a2e56aaa2cf210 | all |
 | benches/vmax_ramp.sp | c9d8ca2c6392b73af6f7849e1fbae910 | all |
-| benches/vsel.sp | 90dd7307fc55f4fc83202f1ca68f90c7 | 62: access, ctrl_io, hold, readmm, rsnm, wm |
-| benches/vsel.sp | cd20a9ddeb6c2b989ef8928d49733a20 | 48: vsel, vsel_powerdown, vsel_retention |
-| benches/vsel_powerdown.sp | 261c9c74a63c7940e65fa724ecf6ef35 | 62: access, ctrl_io, hold, readmm, rsnm, wm |
-| benches/vsel_powerdown.sp | 0a47cd8e9c8f71645cff87ad17ff00e0 | 48: vsel, vsel_powerdown, vsel_retention |
+| benches/vsel.sp | 90dd7307fc55f4fc83202f1ca68f90c7 | 46: ctrl_io, hold, readmm, rsnm, wm |
+| benches/vsel.sp | cd20a9ddeb6c2b989ef8928d49733a20 | 64: access, vsel, vsel_powerdown, vsel_retention |
+| benches/vsel_powerdown.sp | 261c9c74a63c7940e65fa724ecf6ef35 | 46: ctrl_io, hold, readmm, rsnm, wm |
+| benches/vsel_powerdown.sp | 0a47cd8e9c8f71645cff87ad17ff00e0 | 64: access, vsel, vsel_powerdown, vsel_retention |
 | benches/vsel_retention.sp | 7ac974f6e55d3a49d3cbea210192dbeb | all |
 | benches/wake.sp | e2bbcf04147c52fb5796443882df51fc | all |
 | benches/wm.sp | 2d98b2aa7213c1138586687028c81792 | 30: hold, rsnm, wm |
@@ -293,6 +293,6 @@ The MD5 sum of each netlist, deck and controller source at the start of the runs
 | spice/dr_replica.sp | 31eb76aef15b8efc061bb3b5faa26d0f | all |
 | spice/dr_rowdec.sp | 067b74efedb2287ea5c93cfd4c4e9024 | all |
 | spice/dr_sense.sp | 32d2229e73ebe5ee9b2e8fb283a3d153 | all |
-| spice/dr_vsel.sp | ba874b8a540fbd2fdeea11d195ed3bf9 | 62: access, ctrl_io, hold, readmm, rsnm, wm |
-| spice/dr_vsel.sp | b9a1a94240b86693d2279a4bbb102ee7 | 48: vsel, vsel_powerdown, vsel_retention |
+| spice/dr_vsel.sp | ba874b8a540fbd2fdeea11d195ed3bf9 | 46: ctrl_io, hold, readmm, rsnm, wm |
+| spice/dr_vsel.sp | b9a1a94240b86693d2279a4bbb102ee7 | 64: access, vsel, vsel_powerdown, vsel_retention |
 | spice/dr_vslice.sp | 4a901785e62e2cf75d914c20b473d0ac | all |
