@@ -139,7 +139,7 @@ The kit's Liberty covers 1.08 to 1.32 V, so no timing run covers the controller 
 | `make test` | the controller's Icarus testbench and the measurement tests |
 | `make corners` | `signoff run` over every configuration in `signoff/` |
 | `make column` | draws dr_column with Magic (`layout/dr_column.tcl`), extracts it and runs DRC, LVS and extraction through `signoff`, then measures the latch-up tie distance and the wide-line spacings (`scripts/layout_rules.py`) |
-| `make crossings` | runs each block's shortest bench at the ten supply crossings and the passive crossings, two runs at a time, and writes `doc/crossings.md` (3.1 hours of CPU over the runs that doc/crossings.md holds, not in CI) |
+| `make crossings` | runs each block's shortest bench at the ten supply crossings and the passive crossings, two runs at a time, and writes `doc/crossings.md` (3.2 hours of CPU over the runs that doc/crossings.md holds, not in CI) |
 | `make column-png` | redraws `doc/column_layout.png` from the layout |
 | `make model` | checks the timed model against its test tables, then runs the controller's logic bench around the model with each corner's committed tables |
 | `make datasheet-plots RUN=... LABEL=...` | redraws the plots in `doc/plots/` from a sign-off run's folder and the committed model tables, each marked with LABEL |

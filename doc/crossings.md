@@ -48,7 +48,7 @@ The plain SPICE capacitors in spice/dr_column.sp (3), spice/dr_macro.sp (27), sp
 
 ## Results
 
-162 cases met their row, 0 missed and 0 failed. The 110 runs took 3.09 h of CPU, from 2026-12-24 23:47 UTC to 2026-12-25 08:12 UTC.
+162 cases met their row, 0 missed and 0 failed. The 110 runs took 3.18 h of CPU, from 2026-12-24 23:47 UTC to 2026-12-25 08:42 UTC.
 
 | Row | Limit | Worst | At | Status | Cases |
 |---|---|---|---|---|---|
@@ -136,101 +136,101 @@ Rows marked open stand in signoff/pending.
 | macro read path | access | sf_cold_cap_bcs | access_time | at most 12 ns | 7.508 ns | met | 146.7 |
 | macro read path | access | fs_hot_cap_wcs | access_time_fast | at most 4 ns | 2.414 ns | met | 141.1 |
 | macro read path | access | fs_hot_cap_bcs | access_time_fast | at most 4 ns | 2.414 ns | met | 142.8 |
-| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 94.2 |
-| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 94.2 |
-| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 71.11 mV | met | 94.2 |
-| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.575 uA | met | 94.2 |
-| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 89.4 |
-| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 89.4 |
-| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 55.8 mV | met | 89.4 |
-| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.3 uA | met | 89.4 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 83.5 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 83.5 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 50.65 mV | met | 83.5 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.681 uA | met | 83.5 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 83.9 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 83.9 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 52.62 mV | met | 83.9 |
-| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.386 uA | met | 83.9 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 85.2 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 85.2 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 78.31 mV | met | 85.2 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.233 uA | met | 85.2 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 87.9 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 87.9 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 78.28 mV | met | 87.9 |
-| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.325 uA | met | 87.9 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 87.6 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 87.6 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 51.65 mV | met | 87.6 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.535 uA | met | 87.6 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 89.1 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 89.1 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 53.74 mV | met | 89.1 |
-| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.291 uA | met | 89.1 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 89.6 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 89.6 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 87.98 mV | met | 89.6 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.076 uA | met | 89.6 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 88.4 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 88.4 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 88.12 mV | met | 88.4 |
-| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.214 uA | met | 88.4 |
-| selector | vsel | ss_cold_cap_bcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 91.6 |
-| selector | vsel | ss_cold_cap_bcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 91.6 |
-| selector | vsel | ss_cold_cap_bcs | selector_vmax_removal_well | at most 300 mV | 64.06 mV | met | 91.6 |
-| selector | vsel | ss_cold_cap_bcs | selector_vmax_removal_current | at most 8 uA | 1.305 uA | met | 91.6 |
-| selector | vsel | ff_hot_cap_wcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 91.1 |
-| selector | vsel | ff_hot_cap_wcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 91.1 |
-| selector | vsel | ff_hot_cap_wcs | selector_vmax_removal_well | at most 300 mV | 94.17 mV | met | 91.1 |
-| selector | vsel | ff_hot_cap_wcs | selector_vmax_removal_current | at most 8 uA | 0.8457 uA | met | 91.1 |
-| selector | vsel | sf_cold_cap_wcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 87.6 |
-| selector | vsel | sf_cold_cap_wcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 87.6 |
-| selector | vsel | sf_cold_cap_wcs | selector_vmax_removal_well | at most 300 mV | 52.62 mV | met | 87.6 |
-| selector | vsel | sf_cold_cap_wcs | selector_vmax_removal_current | at most 8 uA | 1.386 uA | met | 87.6 |
-| selector | vsel | sf_cold_cap_bcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 91.2 |
-| selector | vsel | sf_cold_cap_bcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 91.2 |
-| selector | vsel | sf_cold_cap_bcs | selector_vmax_removal_well | at most 300 mV | 52.62 mV | met | 91.2 |
-| selector | vsel | sf_cold_cap_bcs | selector_vmax_removal_current | at most 8 uA | 1.386 uA | met | 91.2 |
-| selector | vsel | fs_hot_cap_wcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 85.7 |
-| selector | vsel | fs_hot_cap_wcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 85.7 |
-| selector | vsel | fs_hot_cap_wcs | selector_vmax_removal_well | at most 300 mV | 87.98 mV | met | 85.7 |
-| selector | vsel | fs_hot_cap_wcs | selector_vmax_removal_current | at most 8 uA | 1.076 uA | met | 85.7 |
-| selector | vsel | fs_hot_cap_bcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 86.2 |
-| selector | vsel | fs_hot_cap_bcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 86.2 |
-| selector | vsel | fs_hot_cap_bcs | selector_vmax_removal_well | at most 300 mV | 87.98 mV | met | 86.2 |
-| selector | vsel | fs_hot_cap_bcs | selector_vmax_removal_current | at most 8 uA | 1.076 uA | met | 86.2 |
-| selector | vsel_powerdown | ss_cold_vdd1.1_vmax1.14 | selector_powerdown_well | at most 300 mV | 196.7 mV | met | 31.8 |
-| selector | vsel_powerdown | ff_hot_vdd0.8_vmax1.26 | selector_powerdown_well | at most 300 mV | 156.9 mV | met | 30.6 |
-| selector | vsel_powerdown | sf_cold_vdd0.8_vmax1.14 | selector_powerdown_well | at most 300 mV | 185.8 mV | met | 32.7 |
-| selector | vsel_powerdown | sf_cold_vdd0.8_vmax1.26 | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 32.4 |
-| selector | vsel_powerdown | sf_cold_vdd1.1_vmax1.14 | selector_powerdown_well | at most 300 mV | 194.2 mV | met | 31.7 |
-| selector | vsel_powerdown | sf_cold_vdd1.1_vmax1.26 | selector_powerdown_well | at most 300 mV | 195.5 mV | met | 30.9 |
-| selector | vsel_powerdown | fs_hot_vdd0.8_vmax1.14 | selector_powerdown_well | at most 300 mV | 181.9 mV | met | 29.8 |
-| selector | vsel_powerdown | fs_hot_vdd0.8_vmax1.26 | selector_powerdown_well | at most 300 mV | 184.3 mV | met | 29.9 |
-| selector | vsel_powerdown | fs_hot_vdd1.1_vmax1.14 | selector_powerdown_well | at most 300 mV | 191.8 mV | met | 30.9 |
-| selector | vsel_powerdown | fs_hot_vdd1.1_vmax1.26 | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 30.2 |
-| selector | vsel_powerdown | ss_cold_cap_bcs | selector_powerdown_well | at most 300 mV | 190.9 mV | met | 30 |
-| selector | vsel_powerdown | ff_hot_cap_wcs | selector_powerdown_well | at most 300 mV | 158.2 mV | met | 29.5 |
-| selector | vsel_powerdown | sf_cold_cap_wcs | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 29.8 |
-| selector | vsel_powerdown | sf_cold_cap_bcs | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 29.7 |
-| selector | vsel_powerdown | fs_hot_cap_wcs | selector_powerdown_well | at most 300 mV | 191.8 mV | met | 29.5 |
-| selector | vsel_powerdown | fs_hot_cap_bcs | selector_powerdown_well | at most 300 mV | 191.8 mV | met | 29 |
-| selector | vsel_retention | ss_cold_vdd1.1_vmax1.14 | selector_retention_ready | at most 50 mV | 3.731e-05 mV | met | 2.3 |
-| selector | vsel_retention | ff_hot_vdd0.8_vmax1.26 | selector_retention_ready | at most 50 mV | 0.01541 mV | met | 2.2 |
-| selector | vsel_retention | sf_cold_vdd0.8_vmax1.14 | selector_retention_ready | at most 50 mV | 3.8e-05 mV | met | 2.3 |
-| selector | vsel_retention | sf_cold_vdd0.8_vmax1.26 | selector_retention_ready | at most 50 mV | 3.796e-05 mV | met | 2.6 |
-| selector | vsel_retention | sf_cold_vdd1.1_vmax1.14 | selector_retention_ready | at most 50 mV | 4.593e-05 mV | met | 2.4 |
+| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 90.9 |
+| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 90.9 |
+| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 71.11 mV | met | 90.9 |
+| selector | vsel | ss_cold_vdd1.1_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.575 uA | met | 90.9 |
+| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 84.4 |
+| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 84.4 |
+| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 55.8 mV | met | 84.4 |
+| selector | vsel | ff_hot_vdd0.8_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.3 uA | met | 84.4 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 94.4 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 94.4 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 50.65 mV | met | 94.4 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.681 uA | met | 94.4 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 95.3 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 95.3 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 52.62 mV | met | 95.3 |
+| selector | vsel | sf_cold_vdd0.8_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.386 uA | met | 95.3 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 95.4 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 95.4 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 78.31 mV | met | 95.4 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.233 uA | met | 95.4 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 96.1 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 96.1 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 78.28 mV | met | 96.1 |
+| selector | vsel | sf_cold_vdd1.1_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.325 uA | met | 96.1 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 109.4 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 109.4 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 51.65 mV | met | 109.4 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.535 uA | met | 109.4 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 113.5 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 113.5 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 53.74 mV | met | 113.5 |
+| selector | vsel | fs_hot_vdd0.8_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.291 uA | met | 113.5 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 117.9 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 117.9 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_vmax_removal_well | at most 300 mV | 87.98 mV | met | 117.9 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.14 | selector_vmax_removal_current | at most 8 uA | 1.076 uA | met | 117.9 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 114.1 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 114.1 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_vmax_removal_well | at most 300 mV | 88.12 mV | met | 114.1 |
+| selector | vsel | fs_hot_vdd1.1_vmax1.26 | selector_vmax_removal_current | at most 8 uA | 1.214 uA | met | 114.1 |
+| selector | vsel | ss_cold_cap_bcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 111.4 |
+| selector | vsel | ss_cold_cap_bcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 111.4 |
+| selector | vsel | ss_cold_cap_bcs | selector_vmax_removal_well | at most 300 mV | 64.06 mV | met | 111.4 |
+| selector | vsel | ss_cold_cap_bcs | selector_vmax_removal_current | at most 8 uA | 1.305 uA | met | 111.4 |
+| selector | vsel | ff_hot_cap_wcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 109.8 |
+| selector | vsel | ff_hot_cap_wcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 109.8 |
+| selector | vsel | ff_hot_cap_wcs | selector_vmax_removal_well | at most 300 mV | 94.17 mV | met | 109.8 |
+| selector | vsel | ff_hot_cap_wcs | selector_vmax_removal_current | at most 8 uA | 0.8457 uA | met | 109.8 |
+| selector | vsel | sf_cold_cap_wcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 107.4 |
+| selector | vsel | sf_cold_cap_wcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 107.4 |
+| selector | vsel | sf_cold_cap_wcs | selector_vmax_removal_well | at most 300 mV | 52.62 mV | met | 107.4 |
+| selector | vsel | sf_cold_cap_wcs | selector_vmax_removal_current | at most 8 uA | 1.386 uA | met | 107.4 |
+| selector | vsel | sf_cold_cap_bcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 107.9 |
+| selector | vsel | sf_cold_cap_bcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 107.9 |
+| selector | vsel | sf_cold_cap_bcs | selector_vmax_removal_well | at most 300 mV | 52.62 mV | met | 107.9 |
+| selector | vsel | sf_cold_cap_bcs | selector_vmax_removal_current | at most 8 uA | 1.386 uA | met | 107.9 |
+| selector | vsel | fs_hot_cap_wcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 97.9 |
+| selector | vsel | fs_hot_cap_wcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 97.9 |
+| selector | vsel | fs_hot_cap_wcs | selector_vmax_removal_well | at most 300 mV | 87.98 mV | met | 97.9 |
+| selector | vsel | fs_hot_cap_wcs | selector_vmax_removal_current | at most 8 uA | 1.076 uA | met | 97.9 |
+| selector | vsel | fs_hot_cap_bcs | selector_overlap_vdd_first | at most 0 ps | 0 ps | met | 98.4 |
+| selector | vsel | fs_hot_cap_bcs | selector_overlap_vmax_first | at most 0 ps | 0 ps | met | 98.4 |
+| selector | vsel | fs_hot_cap_bcs | selector_vmax_removal_well | at most 300 mV | 87.98 mV | met | 98.4 |
+| selector | vsel | fs_hot_cap_bcs | selector_vmax_removal_current | at most 8 uA | 1.076 uA | met | 98.4 |
+| selector | vsel_powerdown | ss_cold_vdd1.1_vmax1.14 | selector_powerdown_well | at most 300 mV | 196.7 mV | met | 36.3 |
+| selector | vsel_powerdown | ff_hot_vdd0.8_vmax1.26 | selector_powerdown_well | at most 300 mV | 156.9 mV | met | 37.2 |
+| selector | vsel_powerdown | sf_cold_vdd0.8_vmax1.14 | selector_powerdown_well | at most 300 mV | 185.8 mV | met | 36.6 |
+| selector | vsel_powerdown | sf_cold_vdd0.8_vmax1.26 | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 35.6 |
+| selector | vsel_powerdown | sf_cold_vdd1.1_vmax1.14 | selector_powerdown_well | at most 300 mV | 194.2 mV | met | 36.4 |
+| selector | vsel_powerdown | sf_cold_vdd1.1_vmax1.26 | selector_powerdown_well | at most 300 mV | 195.5 mV | met | 35.6 |
+| selector | vsel_powerdown | fs_hot_vdd0.8_vmax1.14 | selector_powerdown_well | at most 300 mV | 181.9 mV | met | 36.6 |
+| selector | vsel_powerdown | fs_hot_vdd0.8_vmax1.26 | selector_powerdown_well | at most 300 mV | 184.3 mV | met | 37.4 |
+| selector | vsel_powerdown | fs_hot_vdd1.1_vmax1.14 | selector_powerdown_well | at most 300 mV | 191.8 mV | met | 38.2 |
+| selector | vsel_powerdown | fs_hot_vdd1.1_vmax1.26 | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 39.6 |
+| selector | vsel_powerdown | ss_cold_cap_bcs | selector_powerdown_well | at most 300 mV | 190.9 mV | met | 39.7 |
+| selector | vsel_powerdown | ff_hot_cap_wcs | selector_powerdown_well | at most 300 mV | 158.2 mV | met | 36 |
+| selector | vsel_powerdown | sf_cold_cap_wcs | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 36.7 |
+| selector | vsel_powerdown | sf_cold_cap_bcs | selector_powerdown_well | at most 300 mV | 191.7 mV | met | 35.7 |
+| selector | vsel_powerdown | fs_hot_cap_wcs | selector_powerdown_well | at most 300 mV | 191.8 mV | met | 36.9 |
+| selector | vsel_powerdown | fs_hot_cap_bcs | selector_powerdown_well | at most 300 mV | 191.8 mV | met | 37.3 |
+| selector | vsel_retention | ss_cold_vdd1.1_vmax1.14 | selector_retention_ready | at most 50 mV | 3.731e-05 mV | met | 2.9 |
+| selector | vsel_retention | ff_hot_vdd0.8_vmax1.26 | selector_retention_ready | at most 50 mV | 0.01541 mV | met | 2.8 |
+| selector | vsel_retention | sf_cold_vdd0.8_vmax1.14 | selector_retention_ready | at most 50 mV | 3.8e-05 mV | met | 2.7 |
+| selector | vsel_retention | sf_cold_vdd0.8_vmax1.26 | selector_retention_ready | at most 50 mV | 3.796e-05 mV | met | 3.5 |
+| selector | vsel_retention | sf_cold_vdd1.1_vmax1.14 | selector_retention_ready | at most 50 mV | 4.593e-05 mV | met | 2.6 |
 | selector | vsel_retention | sf_cold_vdd1.1_vmax1.26 | selector_retention_ready | at most 50 mV | 4.587e-05 mV | met | 2.5 |
-| selector | vsel_retention | fs_hot_vdd0.8_vmax1.14 | selector_retention_ready | at most 50 mV | 0.009205 mV | met | 2.5 |
-| selector | vsel_retention | fs_hot_vdd0.8_vmax1.26 | selector_retention_ready | at most 50 mV | 0.009206 mV | met | 2.3 |
-| selector | vsel_retention | fs_hot_vdd1.1_vmax1.14 | selector_retention_ready | at most 50 mV | 0.006227 mV | met | 2.3 |
-| selector | vsel_retention | fs_hot_vdd1.1_vmax1.26 | selector_retention_ready | at most 50 mV | 0.006227 mV | met | 2.3 |
-| selector | vsel_retention | ss_cold_cap_bcs | selector_retention_ready | at most 50 mV | 4.752e-05 mV | met | 2.1 |
-| selector | vsel_retention | ff_hot_cap_wcs | selector_retention_ready | at most 50 mV | 0.01159 mV | met | 1.9 |
-| selector | vsel_retention | sf_cold_cap_wcs | selector_retention_ready | at most 50 mV | 3.796e-05 mV | met | 2.8 |
+| selector | vsel_retention | fs_hot_vdd0.8_vmax1.14 | selector_retention_ready | at most 50 mV | 0.009205 mV | met | 3.2 |
+| selector | vsel_retention | fs_hot_vdd0.8_vmax1.26 | selector_retention_ready | at most 50 mV | 0.009206 mV | met | 2.2 |
+| selector | vsel_retention | fs_hot_vdd1.1_vmax1.14 | selector_retention_ready | at most 50 mV | 0.006227 mV | met | 2.9 |
+| selector | vsel_retention | fs_hot_vdd1.1_vmax1.26 | selector_retention_ready | at most 50 mV | 0.006227 mV | met | 2.6 |
+| selector | vsel_retention | ss_cold_cap_bcs | selector_retention_ready | at most 50 mV | 4.752e-05 mV | met | 2.4 |
+| selector | vsel_retention | ff_hot_cap_wcs | selector_retention_ready | at most 50 mV | 0.01159 mV | met | 2.3 |
+| selector | vsel_retention | sf_cold_cap_wcs | selector_retention_ready | at most 50 mV | 3.796e-05 mV | met | 2.9 |
 | selector | vsel_retention | sf_cold_cap_bcs | selector_retention_ready | at most 50 mV | 3.796e-05 mV | met | 2.8 |
-| selector | vsel_retention | fs_hot_cap_wcs | selector_retention_ready | at most 50 mV | 0.006227 mV | met | 2.5 |
+| selector | vsel_retention | fs_hot_cap_wcs | selector_retention_ready | at most 50 mV | 0.006227 mV | met | 2.6 |
 | selector | vsel_retention | fs_hot_cap_bcs | selector_retention_ready | at most 50 mV | 0.006227 mV | met | 2.5 |
 
 ## Misses and failures
@@ -239,7 +239,7 @@ Every case met its row.
 
 ## Netlists
 
-The MD5 sum of each netlist, deck and controller source at the start of the runs. A file that changed while the runs went on lists each version with the benches that saw it. These changed: benches/model_leak.sp, benches/model_read.sp, benches/startup.sp, benches/vsel.sp, benches/vsel_powerdown.sp, benches/wm.sp, spice/dr_vsel.sp.
+The MD5 sum of each netlist, deck and controller source at the start of the runs. A file that changed while the runs went on lists each version with the benches that saw it. These changed: benches/model_leak.sp, benches/model_read.sp, benches/startup.sp, benches/vmax_ramp.sp, benches/vsel.sp, benches/vsel_powerdown.sp, benches/vsel_retention.sp, benches/wm.sp, spice/dr_vsel.sp.
 
 | File | MD5 | Runs |
 |---|---|---|
@@ -262,6 +262,7 @@ The MD5 sum of each netlist, deck and controller source at the start of the runs
 | benches/readmm.sp | dcd32142021f1d781ebbd0943afd077b | all |
 | benches/rowdec.sp | 8ccbc38d51c28100316d37227fc2ec4a | all |
 | benches/rsnm.sp | cf2759dfedc723d9daab54573f46b70c | all |
+| benches/selector_slices.inc | bf017b9b74a1c8076147fdabf424313c | all |
 | benches/startup.sp | 4f799d3bff03d166bbb0a0771e776f91 | 46: ctrl_io, hold, readmm, rsnm, wm |
 | benches/startup.sp | 73ca78f49867c03c195f15c5c1f6820e | 64: access, vsel, vsel_powerdown, vsel_retention |
 | benches/state.inc | ec325c7e6855566d6d9486237abc8892 | all |
@@ -273,12 +274,16 @@ The MD5 sum of each netlist, deck and controller source at the start of the runs
 | benches/stimulus/power.inc | a925f65d1f6f24e348aaa04cc8ba2fdd | all |
 | benches/stimulus/startup.inc | d7a56e73fe4e8729a655f401910e5c74 | all |
 | benches/stimulus/wake.inc | 973b4c07f114b92d16a2e56aaa2cf210 | all |
-| benches/vmax_ramp.sp | c9d8ca2c6392b73af6f7849e1fbae910 | all |
+| benches/vmax_ramp.sp | c9d8ca2c6392b73af6f7849e1fbae910 | 62: access, ctrl_io, hold, readmm, rsnm, wm |
+| benches/vmax_ramp.sp | 7d57f3f83251dccc6abc88a04734dc49 | 48: vsel, vsel_powerdown, vsel_retention |
 | benches/vsel.sp | 90dd7307fc55f4fc83202f1ca68f90c7 | 46: ctrl_io, hold, readmm, rsnm, wm |
-| benches/vsel.sp | cd20a9ddeb6c2b989ef8928d49733a20 | 64: access, vsel, vsel_powerdown, vsel_retention |
+| benches/vsel.sp | cd20a9ddeb6c2b989ef8928d49733a20 | 16: access |
+| benches/vsel.sp | a0e75a747c4a6ece12388c9e44fcf050 | 48: vsel, vsel_powerdown, vsel_retention |
 | benches/vsel_powerdown.sp | 261c9c74a63c7940e65fa724ecf6ef35 | 46: ctrl_io, hold, readmm, rsnm, wm |
-| benches/vsel_powerdown.sp | 0a47cd8e9c8f71645cff87ad17ff00e0 | 64: access, vsel, vsel_powerdown, vsel_retention |
-| benches/vsel_retention.sp | 7ac974f6e55d3a49d3cbea210192dbeb | all |
+| benches/vsel_powerdown.sp | 0a47cd8e9c8f71645cff87ad17ff00e0 | 16: access |
+| benches/vsel_powerdown.sp | 11b21c2ff9029902cb0ae338f7708352 | 48: vsel, vsel_powerdown, vsel_retention |
+| benches/vsel_retention.sp | 7ac974f6e55d3a49d3cbea210192dbeb | 16: access |
+| benches/vsel_retention.sp | 136e5bd429e1d51594ca9683eaa09844 | 48: vsel, vsel_powerdown, vsel_retention |
 | benches/wake.sp | e2bbcf04147c52fb5796443882df51fc | all |
 | benches/wm.sp | 2d98b2aa7213c1138586687028c81792 | 30: hold, rsnm, wm |
 | benches/wm.sp | ccd540345d9e5de2903f2fa9d1c0bb95 | 80: access, ctrl_io, readmm, vsel, vsel_powerdown, vsel_retention |

@@ -34,6 +34,8 @@ Three ports differ from the architecture's table, and nothing else of its meanin
 
 **Selector benches stopped at the well's take.** `make crossings` found the selector bench stopping with a time step too small at 5.67 us at sf_cold with VDD 1.1 V and VMAX 1.26 V, and with the live latch's pull-down (Circuits) it stopped at ss_cold at 5.93 us and, on gear integration, at sf_cold with VDD 1.1 V and VMAX 1.14 V at 5.98 us: each time as VMAX took the well or the live latch set, always naming the WR input buffer's inner node, which is only the first node of the deck that fails the convergence test. A copy saving every node showed the cause: the selector decks hold no XSPICE device, so they ran at ngspice's trtol of 7, and the time step stayed at its 0.5 ns ceiling while UP moved 0.28 V a step; Newton then failed at the flip and did not recover at any smaller step. Maximum steps of 5, 2 and 1 ns (each above the 0.5 ns that the print step already sets) only moved the stop. Fix: the three selector decks set `.option trtol=1`, as the whole-macro decks run: the three failing cases and tt ran through (hand runs of the run folders' decks), at about 88 s of CPU a run against 60 to 90 s before, and `make crossings` then met all 48 selector cases (doc/crossings.md). The march's stops at trtol 7 (Simulation time) are of the same kind.
 
+**Retention row taken for a unit slip.** In `make crossings` the row selector_retention_ready came out not measured at the hot crossings: the figure, 0.006 to 0.015 mV against a 50 mV limit, looked to signoff like a value printed in volts. The tiny drop is the point of the fix, since the held latch leaves VMAXOK within microvolts of VDD. Fix: the bench lists the figure in `as_printed`; the rerun then met all 16 cases.
+
 **Startup run stopped at fs_hot after the controller change.** In the CI run of 915df36 the startup run at fs_hot stopped with a time step too small at 1.245 us, as VMAX reaches its level after VDD, with no node named; the four other corners ran to their end, and all five had run to their end in `signoff sim` before the controller began to gate RDY with the VMAX flag. Hand reruns of the run folder's deck: a 13 ps delay in place of 10 ps in the controller's bridges ran through (so the stop sits in the event breakpoints that the bridges place), and so did a 0.7 ns maximum step with gear of order 2, both with 0 faults. Fix: the startup deck takes the 0.7 ns maximum step; the CI run of 7c1c835 then gave 0 faults at all five corners.
 
 ## Circuits
