@@ -20,6 +20,7 @@ build/rtl/dr_ctrl.vvp: rtl/dr_ctrl.sv rtl/dr_ctrl_cosim.sv
 
 # generated netlists and stimulus, checked against the committed copies
 netlists:
+	@rm -rf build/generated
 	@mkdir -p build/generated/spice build/generated/benches build/generated/stimulus
 	$(PYTHON) scripts/write_netlists.py build/generated/spice build/generated/benches
 	$(PYTHON) scripts/write_stimulus.py build/generated/stimulus
@@ -28,6 +29,8 @@ netlists:
 	diff -q build/generated/benches/state.inc benches/state.inc
 	diff -q build/generated/benches/state_powerup.inc benches/state_powerup.inc
 	diff -q build/generated/benches/state_column.inc benches/state_column.inc
+	diff -q build/generated/benches/state_march_second.inc benches/state_march_second.inc
+	diff -q build/generated/benches/march_handover.inc benches/march_handover.inc
 	diff -r -q build/generated/stimulus benches/stimulus
 	@echo "netlists: committed copies match their generators"
 

@@ -53,7 +53,8 @@ CRDY rdy 0 20f
 
 .control
 save v(vdd) v(vmax) v(clk) v(ena) v(rdy) v(vmaxok)
-tran 0.2n 14u
+* 1 ns steps at most: at 2 ns VMAXOK never rose at tt
+tran 0.2n 14u 0 1n
 
 * an access is a CLK rise with ENA high; one with VMAX under 1.14 V is a fault
 * Where the corner's VMAX is 1.14 V itself the settled pin reads a rounding

@@ -71,14 +71,6 @@ def read_errors(waves, pattern, supply):
     return errors, len(reads) * patterns.BITS
 
 
-def march(folder, supply):
-    names = ["clk"] + [f"q{bit}" for bit in range(patterns.BITS)]
-    waves = load(folder / "march.dat", names)
-    errors, bits = read_errors(waves, patterns.march(), supply)
-    print(f"march: {bits} bits read, {errors} wrong")
-    return {"errors": errors}
-
-
 def crossing(waves, name, level, start_ns, stop_ns, rising):
     """First time in (start, stop] at which a signal crosses a level in the given direction."""
     time = waves["time"]
@@ -253,7 +245,7 @@ def startup(folder, supply):
     return {"faults": len(faults)}
 
 
-BENCHES = {"march": march, "access": access, "wake": wake, "iret": iret, "power": power, "startup": startup}
+BENCHES = {"access": access, "wake": wake, "iret": iret, "power": power, "startup": startup}
 
 
 def main(argv):

@@ -86,6 +86,43 @@ def march():
     return pattern
 
 
+# The march runs as two decks side by side. The first ends with the inverse
+# of word SPLIT_WORD - 1 written; the second starts from reset with the
+# array holding what the first wrote, which the first's deck checks cell by
+# cell at its end.
+SPLIT_WORD = WORDS // 2
+
+
+def march_first():
+    """Checkerboard into every word, then the first half of the read-and-invert pass."""
+    whole = march()
+    pattern = Pattern("march_first")
+    pattern.cycles = whole.cycles[:march_split_cycle(whole)]
+    # one idle cycle lets the last write end before the array is checked
+    pattern.add(idle())
+    return pattern
+
+
+def march_second():
+    """Reset and wake, the second half of the read-and-invert pass, then every word read."""
+    whole = march()
+    pattern = Pattern("march_second")
+    reset_and_wake(pattern)
+    pattern.cycles += whole.cycles[march_split_cycle(whole):]
+    return pattern
+
+
+def march_split_cycle(whole):
+    """First cycle of the second part: past the preamble, the checkerboard writes and SPLIT_WORD read-and-invert pairs."""
+    preamble = next(index for index, cycle in enumerate(whole.cycles) if cycle.ce)
+    return preamble + WORDS + 2 * SPLIT_WORD
+
+
+def march_split_contents():
+    """Each word's value where the first part hands over: the inverse below SPLIT_WORD."""
+    return [inverse(checkerboard(word)) if word < SPLIT_WORD else checkerboard(word) for word in range(WORDS)]
+
+
 ACCESS_WORD = 0x5A3C
 
 
@@ -178,5 +215,5 @@ def rise_ns(cycle):
     return (cycle + 0.5) * PERIOD_NS
 
 
-PATTERNS = {"march": march, "access": access, "wake": wake, "iret": retention, "power": power,
+PATTERNS = {"march_first": march_first, "march_second": march_second, "access": access, "wake": wake, "iret": retention, "power": power,
             "startup": startup}

@@ -2,7 +2,6 @@
 """Model bench: the timed model's tables from block runs, and its access time against the whole macro."""
 import concurrent.futures
 import math
-import os
 import pathlib
 import re
 import resource
@@ -13,7 +12,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from measure import macro, patterns  # noqa: E402
+import spice_deck  # noqa: E402
 import write_stimulus  # noqa: E402
+# figures and spice_faults reach the bench's tests through this module
+from spice_deck import BenchError, figures, simulate, spice_faults  # noqa: E402,F401
 
 # the model's grid: VDD in axis order, and within each VDD the temperatures
 GRID_VDD = (0.8, 0.9, 1.0, 1.1)
@@ -44,18 +46,6 @@ LEVEL_SHARE = 0.1
 # run, which takes longest, beside two of the table runs
 WORKERS = 3
 
-# ngspice lines that void a run
-SPICE_FAULTS = re.compile(
-    r"^\s*(error\b|fatal\b)(?!\s*=)|failed!\s*$|simulation\(s\) aborted|interrupted due to error|"
-    r"timestep too small|no such command|is not a valid .* line, ignored|^\s*undefined parameter|"
-    r"unable to open|ic on non-existent node|too (few|many) parameters for subcircuit|"
-    r"message: .*(failed to|cannot open|mismatched)", re.I | re.M)
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-
-
-class BenchError(Exception):
-    """A run that failed, or a figure that it did not give."""
-
 
 def say(text):
     print(f"model: {text}", flush=True)
@@ -65,152 +55,17 @@ def say(text):
 # decks
 # ----------------------------------------------------------------------
 
-def defined_cells(netlist_text):
-    """Subcircuits that the netlist from signoff defines."""
-    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist_text)}
-
-
-def inline(path, defined, root, top=True, parents=()):
-    """A deck's lines with the project's includes read in, less its title, its .end and every
-    subcircuit that the netlist from signoff already defines, so that signoff's cells are simulated."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such deck or include")
-    lines = path.read_text().replace("$ROOT", str(root)).split("\n")
-    if top:
-        lines = lines[1:]
-    kept = []
-    skipping = False
-    for line in lines:
-        words = line.split()
-        first = words[0].lower() if words else ""
-        if skipping:
-            skipping = first != ".ends"
-            continue
-        if first == ".subckt" and len(words) > 1 and words[1].lower() in defined:
-            skipping = True
-            continue
-        if first == ".end":
-            continue
-        if first in (".include", ".inc") and len(words) > 1:
-            name = words[1].strip("'\"")
-            other = (path.parent / name).resolve()
-            if other in parents:
-                continue
-            kept += [f"* {line.strip()}"] + inline(other, defined, root, False, parents + (path.resolve(),))
-            continue
-        kept.append(line)
-    if skipping:
-        raise BenchError(f"{path}: a .subckt has no .ends")
-    return kept
-
-
-def link_cosim(lines, folder):
-    """Point each d_cosim model at a link in the run folder: ngspice lowers the case of sim_args."""
-    linked = []
-    links = 0
-    for line in lines:
-        match = re.search(r'sim_args\s*=\s*\[\s*"([^"]+)"', line)
-        if match and re.match(r"(?i)\s*\.model\b", line):
-            target = pathlib.Path(match[1])
-            if not target.is_file():
-                raise BenchError(f"{target}: no compiled design for d_cosim (run make rtl)")
-            place = folder / f"cosim{links}"
-            links += 1
-            place.unlink(missing_ok=True)
-            place.symlink_to(target)
-            line = line.replace(match[1], f"./{place.name}")
-        linked.append(line)
-    return linked
-
-
-def flat_cells(netlist_text):
-    """Cells whose body places no other cell of the netlist: an extracted layout is one flat subcircuit."""
-    bodies = re.findall(r"(?ims)^\s*\.subckt\s+(\S+)(.*?)^\s*\.ends\b", re.sub(r"\n\s*\+", " ", netlist_text))
-    names = {name.lower() for name, _ in bodies}
-    flat = set()
-    for name, body in bodies:
-        placed = set()
-        for line in body.split("\n")[1:]:
-            words = [word for word in line.split() if "=" not in word]
-            if len(words) > 1 and words[0][0] in "xX":
-                placed.add(words[-1].lower())
-        if not placed & names:
-            flat.add(name.lower())
-    return flat
-
-
-def flat_nodes(lines, flat):
-    """Inner nets of a flat cell's instance as its extraction names them: xcol.xcell15.q is xcol.xcell15_q."""
-    text = re.sub(r"\n[ \t]*\+", " ", "\n".join(lines))
-    instances = [instance for cell in flat
-                 for instance in re.findall(rf"(?im)^(x\S*)[ \t].*[ \t]{re.escape(cell)}(?!\S)", text)]
-    for instance in instances:
-        pattern = re.compile(rf"(?i)(?<![\w.])({re.escape(instance)}\.)((?:x[\w\[\]]*\.)+)")
-        lines = [pattern.sub(lambda match: match[1] + match[2].replace(".", "_"), line) for line in lines]
-    return lines
-
-
 def compose(deck, folder, header, netlist, point):
-    """A run deck: signoff's header and cells, the deck, then the point's conditions, which win as the last."""
-    netlist_text = pathlib.Path(netlist).read_text()
-    body = inline(deck, defined_cells(netlist_text), ROOT)
-    body = link_cosim(flat_nodes(body, flat_cells(netlist_text)), folder)
-    lines = [f"* {deck.stem} at VDD {point['vdd']:g} V, {point['temp']:g} C, generated by scripts/model_bench.py",
-             f'.include "{header}"', f'.include "{netlist}"'] + body
-    lines += [f".param vdd={point['vdd']:g}", f".param vmax={point['vmax']:g}", f".param vret={point['vret']:g}",
-              f".temp {point['temp']:g}", ".end", ""]
-    path = folder / f"{deck.stem}.sp"
-    path.write_text("\n".join(lines))
-    return path
+    """A run deck at the point's conditions, which win as the last lines."""
+    title = f"{deck.stem} at VDD {point['vdd']:g} V, {point['temp']:g} C, generated by scripts/model_bench.py"
+    tail = [f".param vdd={point['vdd']:g}", f".param vmax={point['vmax']:g}", f".param vret={point['vret']:g}",
+            f".temp {point['temp']:g}"]
+    return spice_deck.compose(deck, folder, header, netlist, title, tail)
 
 
 # ----------------------------------------------------------------------
 # runs and their figures
 # ----------------------------------------------------------------------
-
-def spice_faults(text):
-    return [line.strip() for line in text.split("\n") if SPICE_FAULTS.search(line)]
-
-
-def figures(text, names):
-    """The last value printed under each name, every one a finite number."""
-    found = {}
-    for line in text.split("\n"):
-        match = FIGURE_LINE.match(line)
-        if match:
-            found[match[1].lower()] = match[2]
-    values = {}
-    for name in names:
-        if name not in found:
-            raise BenchError(f"no value for {name}")
-        try:
-            value = float(found[name])
-        except ValueError:
-            raise BenchError(f"{name} = {found[name]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{name} = {found[name]!r} is not finite")
-        values[name] = value
-    return values
-
-
-def simulate(deck_path, folder, names):
-    """ngspice in batch mode in the run folder; its log must be clean and hold every figure."""
-    log = folder / f"{deck_path.stem}.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck_path.name], cwd=folder,
-                              stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    faults = spice_faults(text)
-    if faults:
-        raise BenchError(f"{log}: {faults[0]}")
-    if done.returncode != 0:
-        raise BenchError(f"{log}: ngspice exited with {done.returncode}")
-    try:
-        return figures(text, names)
-    except BenchError as error:
-        raise BenchError(f"{log}: {error}") from None
-
 
 def check_conditions(values, point, where):
     """A run must echo the point it was given: VDD, VMAX, VRET and the temperature."""
@@ -465,21 +320,9 @@ def error_pct(model, transistor):
 # ----------------------------------------------------------------------
 
 def environment():
-    try:
-        corner = os.environ["SIGNOFF_CORNER"]
-        point = {"vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"]),
-                 "vmax": float(os.environ["SIGNOFF_VMAX"]), "vret": float(os.environ["SIGNOFF_VRET"])}
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        raise BenchError(f"no {error.args[0]} in the environment; run through signoff") from None
-    except ValueError as error:
-        raise BenchError(f"a corner value is not a number ({error})") from None
-    for path in (header, netlist, folder):
-        if not path.exists():
-            raise BenchError(f"{path}: not found")
-    return corner, point, header.resolve(), netlist.resolve(), folder.resolve()
+    corner = spice_deck.signoff_setting("SIGNOFF_CORNER")
+    point = {name: spice_deck.signoff_setting(f"SIGNOFF_{name.upper()}", float) for name in ("vdd", "temp", "vmax", "vret")}
+    return (corner, point, *spice_deck.signoff_paths())
 
 
 def grid_points(point):

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
-"""Array netlists: types out spice/dr_column.sp and spice/dr_macro.sp."""
+"""Array netlists: types out spice/dr_column.sp, spice/dr_macro.sp and the benches' initial states."""
 import pathlib
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from measure import patterns  # noqa: E402
 
 ROWS = 16
 BITS = 16
@@ -145,20 +148,24 @@ def inner(bit, path):
     return f"xmacro.xcol{bit}.{path}"
 
 
-def state(powerup):
+def state(powerup, contents=None):
     """Initial values of every bistable node of the bench instance XMACRO.
 
     A symmetric latch has a metastable operating point, which an operating-point
     search finds: 256 cells then resolve at once and stall the time step. The
     benches therefore skip that search (uic) and start from these values, with
     the rails of rails() besides. At power-up the supplies start at 0 and a
-    10 mV tilt stands in for the cells' mismatch.
+    10 mV tilt stands in for the cells' mismatch. Without contents every word
+    holds 0; a stored 1 has Q high.
     """
     low, high, cell = ("0", "0.01", "0.01") if powerup else ("0", "{vdd}", "{vmax}")
+    words = contents or [0] * ROWS
     nodes = []
     for bit in range(BITS):
         for row in range(ROWS):
-            nodes += [(inner(bit, f"xcell{row}.q"), low), (inner(bit, f"xcell{row}.qb"), cell)]
+            one = (words[row] >> bit) & 1
+            nodes += [(inner(bit, f"xcell{row}.q"), cell if one else low),
+                      (inner(bit, f"xcell{row}.qb"), low if one else cell)]
         nodes += [(inner(bit, "xio.xdata.m"), low), (inner(bit, "xio.xdata.s"), high)]
         nodes += [(inner(bit, "xsense.qi"), low), (inner(bit, "xsense.qn"), high)]
     for address in range(4):
@@ -170,8 +177,23 @@ def state(powerup):
     if not powerup:
         nodes += rails()
     title = "power-up tilt" if powerup else "defined state"
+    if contents:
+        title += ", the array holding what the march's first part wrote"
     lines = [f"* initial state of the macro: {title}", HEADER.strip(), ""]
     lines += [f".ic v({node})={value}" for node, value in nodes]
+    return "\n".join(lines) + "\n"
+
+
+def handover():
+    """Measurements of every cell's Q and QB at the end of the march's first part."""
+    at_ns = len(patterns.march_first().cycles) * patterns.PERIOD_NS
+    lines = ["* the march's first part: each cell's Q and QB at its end, for the hand-over check",
+             HEADER.strip(), ""]
+    nodes = [(f"cell_{side}_w{row}_b{bit}", inner(bit, f"xcell{row}.{side}"))
+             for bit in range(BITS) for row in range(ROWS) for side in ("q", "qb")]
+    # the deck saves only what it measures, so each cell node is saved here
+    lines += [f".save v({node})" for _, node in nodes]
+    lines += [f".meas tran {name} find v({node}) at={at_ns:g}n" for name, node in nodes]
     return "\n".join(lines) + "\n"
 
 
@@ -203,6 +225,8 @@ def main():
     benches = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else "benches")
     outputs = ((folder / "dr_column.sp", column()), (folder / "dr_macro.sp", macro()),
                (benches / "state.inc", state(False)), (benches / "state_powerup.inc", state(True)),
+               (benches / "state_march_second.inc", state(False, patterns.march_split_contents())),
+               (benches / "march_handover.inc", handover()),
                (benches / "state_column.inc", column_state()))
     for path, text in outputs:
         path.write_text(text)

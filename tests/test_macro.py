@@ -30,34 +30,6 @@ def write(folder, name, table):
     numpy.savetxt(folder / f"{name}.dat", table)
 
 
-def test_march_reads_right(tmp_path):
-    write(tmp_path, "march", synthetic(patterns.march()))
-    assert macro.march(tmp_path, SUPPLY) == {"errors": 0}
-
-
-def test_march_counts_each_wrong_bit(tmp_path):
-    write(tmp_path, "march", synthetic(patterns.march(), flip={3: 0b101, 20: 0x8000}))
-    assert macro.march(tmp_path, SUPPLY) == {"errors": 3}
-
-
-def test_march_counts_a_word_never_read_as_sixteen(tmp_path):
-    pattern = patterns.march()
-    last = pattern.reads()[-1][0]
-    write(tmp_path, "march", synthetic(pattern, stop_ns=patterns.rise_ns(last)))
-    assert macro.march(tmp_path, SUPPLY) == {"errors": 16}
-
-
-def test_march_rejects_missing_and_garbled_files(tmp_path):
-    with pytest.raises(macro.MeasureError):
-        macro.march(tmp_path, SUPPLY)
-    (tmp_path / "march.dat").write_text("0 0 1\n2 x 3\n")
-    with pytest.raises(macro.MeasureError):
-        macro.march(tmp_path, SUPPLY)
-    (tmp_path / "march.dat").write_text("0 0\n1 1\n")
-    with pytest.raises(macro.MeasureError):
-        macro.march(tmp_path, SUPPLY)
-
-
 def test_crossing_interpolates_in_the_given_direction():
     waves = {"time": numpy.array([0.0, 1.0, 2.0, 3.0]), "ramp": numpy.array([0.0, 0.0, 1.0, 0.0])}
     assert macro.crossing(waves, "ramp", 0.25, 0.0, 3.0, rising=True) == pytest.approx(1.25)
@@ -175,11 +147,11 @@ def test_main_needs_a_known_bench_and_supply(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert macro.main(["macro.py", "nobench"]) == 2
-    assert macro.main(["macro.py", "march"]) == 1
+    assert macro.main(["macro.py", "access"]) == 1
     monkeypatch.setenv("SIGNOFF_VDD", "1.0")
-    write(tmp_path, "march", synthetic(patterns.march()))
-    assert macro.main(["macro.py", "march"]) == 0
-    assert "errors = 0" in capsys.readouterr().out
+    write(tmp_path, "access", synthetic(patterns.access()))
+    assert macro.main(["macro.py", "access"]) == 0
+    assert "tacc_ns = 3" in capsys.readouterr().out
 
 
 def startup_values(**change):

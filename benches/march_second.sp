@@ -1,9 +1,9 @@
-march: checkerboard and inverse through every word
+march, second part: from reset with the first part's words, read and invert words 8 to 15, then read every word
 .include ../spice/dr_macro.sp
 .include ../spice/dr_ctrl_io.sp
 .include fixture.inc
-.include state.inc
-.include stimulus/march.inc
+.include state_march_second.inc
+.include stimulus/march_second.inc
 
 * supplies: the macro's pins apart from the chip logic's
 VDD vdd 0 {vdd}

@@ -62,7 +62,7 @@ Three ports differ from the architecture's table, and nothing else of its meanin
 
 **VMAXOK rises far below the VMAX range.** VMAXOK compares VMAX with VDD, so at VDD 1.1 V it rose with VMAX at 0.93 V (ff_hot, fs_hot) and near 0.71 V at sf_cold, and on a slow VMAX ramp the controller left RESET and RDY rose while VMAX was hundreds of millivolts below 1.14 V. No comparator against VDD can tell 1.10 V from 1.14 V. Fix: the controller takes VMAX_GOOD, a power-good from the chip's supply monitor, ANDed with VMAX_OK before its synchroniser, and README.md states the monitor's contract (high only inside 1.14 to 1.26 V, low at least four cycles before VMAX leaves the range). benches/vmax_ramp.sp raises VMAX over 10 us with CE high and counts each access made with VMAX below 1.14 V: 0 at tt with the flag 200 ns after the ramp ends (`signoff sim ... vmax_ramp --corner tt`), and 3 in a copy of that run with the flag high from the start (run by hand with ngspice on the copied deck), so the bench sees an early access.
 
-**Slow-ramp bench counted a settled VMAX as below its range.** In the CI run of e0afcef the bench vmax_ramp counted all 137 accesses as faults at ss_cold and fs_hot, the corners whose VMAX is 1.14 V itself: the settled pin read a rounding below 1.14 V. Fix: the bound sits 0.1 mV under 1.14 V, which the ramp crosses in 0.9 ns; ss_cold then gives 0 of 137 (`signoff sim ... vmax_ramp --corner ss_cold`). A maximum step of 2 ns in place of the 0.2 ns print step halved the run at ss_cold with the same figures, but at tt VMAXOK never rose and the run made no access, so the step stays at 0.2 ns.
+**Slow-ramp bench counted a settled VMAX as below its range.** In the CI run of e0afcef the bench vmax_ramp counted all 137 accesses as faults at ss_cold and fs_hot, the corners whose VMAX is 1.14 V itself: the settled pin read a rounding below 1.14 V. Fix: the bound sits 0.1 mV under 1.14 V, which the ramp crosses in 0.9 ns; ss_cold then gives 0 of 137 (`signoff sim ... vmax_ramp --corner ss_cold`). A maximum step of 2 ns in place of the 0.2 ns print step halved the run at ss_cold with the same figures, but at tt VMAXOK never rose and the run made no access, so the step stayed at 0.2 ns. A 1 ns maximum step later gave the same figures at all five corners (0 faults, VMAXOK rising within 0.15 ns of the 0.2 ns runs) in hand runs of the CI run folders' decks: 4.0 to 4.6 minutes a run, against 5.8 and 6.3 minutes for the 0.2 ns runs at ss_cold and tt beside them. The deck takes the 1 ns step.
 
 **Drawn column's wires were two to ten times the estimates.** The first extraction of the drawn column gave BL 18.8 fF, BLB 17.6 fF and VCS 48 fF of wiring against estimates of 8, 8 and 5 fF. The full-height Metal2 bitline ran 0.22 um from a wordline stub in every cell (4.2 fF) and beside the VCS line, and in the periphery beside the OUTR line; VCS was mostly full-width Metal1 rails beside the VNW rails. Fix: bitlines on Metal4 in the array, shielded from each other by VNW and VDD lines and reached by short Metal2 pieces, straight Metal2 in the periphery, and one Metal2 VCS line with short rails: BL 12.1, BLB 12.3 and VCS 25.5 fF. The fifteen schematic columns, the replica bitline and the read-mismatch bench carry these figures (12, 12 and 26 fF; 12 fF on RBL), so that the replica still tracks a data bitline.
 
@@ -105,6 +105,21 @@ The steps below were each measured with ngspice's `rusage all` (or `/usr/bin/tim
 | retention settling cut from 35 to 10 cycles: VCS and both bitlines moved less than 0.001 mV/us over the 25-cycle window at ff_hot, against the 1 mV/us bound, which stays | iret, ff_hot | 978 s of CPU for 100 cycles, 4.29 uA | 75 cycles |
 
 Splitting the march into four parts side by side, each starting from reset with the array set to what the parts before it wrote, was built and dropped: the writes of each part were then read only through the next part's initial values, so a failed write went unseen. Closing each part with a read of all sixteen words keeps every write checked but makes the longest part 38 cycles against 70, and the whole march 114 cycles, which costs more CPU than it saves in wall time.
+
+**March in two parts.** The march was one run of 70 cycles, 22 to 25 minutes in the CI run of 81cdd24 against the 20-minute bar for one run. It now runs as two decks side by side (`scripts/march_bench.py`, bench march): benches/march_first.sp writes the checkerboard into every word and reads and inverts words 0 to 7 (38 cycles with a closing idle cycle), and benches/march_second.sp starts from reset and wake with the array holding what the first part wrote (benches/state_march_second.inc) and reads and inverts words 8 to 15, then reads every word (38 cycles). Every read and write of the march stays, in the same order within each part. The four-part split above failed because a write was only seen through the next part's initial values; here the first part measures every cell's Q and QB at its end (benches/march_handover.inc), and a cell that does not hold the word written, or whose two sides are less than half of VDD apart, counts as a wrong bit. What the split gives up is the step from the write of word 7 to the read of word 8 with no reset between; the same change of all four address bits right after a write stays in the second part, from the write of word 15 to the read of word 0. The second part's reset and wake add 5 idle cycles, at about a third of an access cycle's CPU each. With the first version of the hand-over measurement, `signoff sim ... march --corner tt` ran both parts to their end in 15.3 minutes each beside three vmax_ramp runs, with 0 wrong bits in 128 and 384 bits read, but stopped at the hand-over: the deck saved only CLK and Q, so the measurements found no cell node. Fix: the include saves each cell node, and the first part writes its waveforms without `linearize`, since ngspice measures again on the current plot at the end and a linearized plot holds no cell node. The rerun at tt gave 0 wrong bits of 512 read and 0 of 256 cells wrong at the hand-over, each part 15.8 minutes with nothing else running (1,890 s of CPU for the two).
+
+**Cuts tried on the march and not kept.** Each was run on the first 300 ns of the march at tt (the CI run folder's deck by hand with `rusage all`, two to six runs side by side). The time points are set by the truncation error: in a write cycle about 60 points fall in the nanosecond after the CLK rise, 56 after the CLK fall and 34 where the inputs move, and a reset cycle with only the clock moving takes about 60 in all.
+
+| Try | Time points (rejected) | Iterations | CPU | Verdict |
+|---|---|---|---|---|
+| as the march runs | 3,022 (703) | 11,836 | 304 s | |
+| inputs moved at the CLK fall, not 1 ns after it, so that the two bursts share points | 2,932 (728) | 11,585 | 320 s | 3% fewer iterations, not kept |
+| itl4 25 in place of 10 | 3,022 (703) | 11,836 | 301 s | the same steps: no rejection comes from Newton's limit |
+| controller output edges of 200 ps in place of 50 ps | 2,923 (649) | 11,457 | 295 s | 3% fewer, not kept |
+| PSP103 compiled from the kit's Verilog-A with OpenVAF for x86-64-v3 (first 150 ns) | 1,028 | 3,854 | load 82.6 s against 88.0 s | 6% less device time, not worth a model build of the project's own |
+| chgtol 1e-13 with the inputs at the CLK fall | 1,346 (167) | 6,467 | 188 s | 45% fewer iterations, but see below |
+
+chgtol sets the floor of the charge tolerance in ngspice's truncation-error test, and most of the macro's device charges are below its default of 1e-14 C, so it limits the step more than trtol does. It is an accuracy setting, and the access bench judged it (CI run folders' decks by hand, reltol 1e-4 as the reference): at tt and VDD 1.1 V the access time was 2.388 ns with reltol 1e-4, 2.396 ns as the decks run (+0.3%), 2.391 ns with chgtol 3e-14 and 2.422 ns with chgtol 1e-13 (+1.4%); at ss_cold and VDD 0.8 V it was 11.406 ns with reltol 1e-4, 11.542 ns as the decks run (+1.2%) and 11.675 ns with chgtol 3e-14 (+2.4%), and with chgtol 1e-13 the run stopped with a time step too small, cause unrecorded, at 152.4 ns, 2.4 ns into the first read, as the outputs of the data flip-flops (DQ) and of the replica's command flip-flop (WEQ), coupled 0.07 to 0.11 V above VDD, fell within one 0.4 ns step. That is the march's stop at trtol 7 once more. The decks keep ngspice's default chgtol.
 
 Setting ngspice's trtol back to 7 (`xtrtol`) was tried again and refused: the access time moved by 4.4%. XSPICE therefore still holds trtol at 1, which is most of the rejected points.
 
