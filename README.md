@@ -32,7 +32,7 @@ A read therefore sees a cell at the higher rail with a weaker access device, and
 
 ## Results
 
-Bit 0 of the macro is the drawn and extracted column (capacitance only); the other fifteen bits, the row decoder, replica column and selector are schematic, so every whole-macro figure below (march, access, wake, iret, power, startup, and the model bench's whole-macro run) comes from a run with the extracted column in bit 0, and the cell-margin, read-mismatch and block figures from the schematic. The figures come from the CI run of `.ci/run` on a clean clone of commit 81cdd24 on 2026-12-25 (8 cores), at the corner named; it ended SIGNOFF PASS for both configurations. The margin rows are mean minus 3 sigma over 40 fixed-seed samples. [doc/datasheet.md](doc/datasheet.md) has the same figures for a chip team, with the timing diagrams and curves.
+Bit 0 of the macro is the drawn and extracted column (capacitance only); the other fifteen bits, the row decoder, replica column and selector are schematic, so every whole-macro figure below (march, access, wake, iret, power, startup, and the model bench's whole-macro run) comes from a run with the extracted column in bit 0, and the cell-margin, read-mismatch and block figures from the schematic. The figures come from the CI run of `.ci/run` on a clean clone of commit 81cdd24 on 2026-12-25 (8 cores), at the corner named; it ended SIGNOFF PASS for both configurations. The CI run of a1e7838, with the march in two halves, gave the same figure for every row. The margin rows are mean minus 3 sigma over 40 fixed-seed samples. [doc/datasheet.md](doc/datasheet.md) has the same figures for a chip team, with the timing diagrams and curves.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
@@ -145,7 +145,7 @@ The kit's Liberty covers 1.08 to 1.32 V, so no timing run covers the controller 
 | `make datasheet-plots RUN=... LABEL=...` | redraws the plots in `doc/plots/` from a sign-off run's folder and the committed model tables, each marked with LABEL |
 | `make flow` | the controller through the OpenROAD flow, then prints its violations and worst slack (about 1 minute on 2 cores) |
 
-`make typical` and `make test` need no other set-up. A whole-macro bench takes minutes: the march took 33 minutes at typical and 36 minutes at ss_cold on a loaded 8-core machine, since ngspice spends about 18 ms on each Newton iteration of the macro's 3,000 PSP devices.
+`make typical` and `make test` need no other set-up. A whole-macro bench takes minutes, since ngspice spends about 18 ms on each Newton iteration of the macro's 3,000 PSP devices. The march (`scripts/march_bench.py`) runs as two decks side by side on one thread each: `benches/march_first.sp` writes the checkerboard and reads and inverts words 0 to 7, then measures every cell, and `benches/march_second.sp` starts from reset with the array holding those words, reads and inverts words 8 to 15 and reads every word. At typical each part took 15.8 minutes with nothing else running (`signoff sim signoff/demandrail.toml march --corner tt`), and 13 to 14 minutes of CPU in the CI run of a1e7838.
 
 ## Ports
 
@@ -214,5 +214,6 @@ If your monitor cannot warn ahead of a VMAX fall, hold CE low for 4 cycles befor
 | commit 915df36, 2026-12-25, with the timed model, the controller's benches and flow, and the datasheet's curve runs | 76 min 46 s (4,606 s) | 479 CPU-minutes (28,608 s user, 158 s system) | SIGNOFF FAIL: the startup run at fs_hot stopped at 1.245 us; every other row met and every planted fault caught; SIGNOFF PASS for signoff/column.toml; `make test` passed |
 | commit 7c1c835, 2026-12-25, the same with the startup deck's 0.7 ns maximum step | 59 min 22 s (3,562 s) | 387 CPU-minutes (23,128 s user, 111 s system) | SIGNOFF PASS for signoff/demandrail.toml and signoff/column.toml; every planted fault caught; `make test` passed |
 | commit 81cdd24, 2026-12-25, with KLU in every deck, the model bench three runs at once, the selector's retention bench and its decks at trtol 1 | 44 min 12 s (2,652 s) | 324 CPU-minutes (19,314 s user, 101 s system) | SIGNOFF PASS for signoff/demandrail.toml (30 of 30 rows, 4 of 4 faults) and signoff/column.toml; `make test` passed |
+| commit a1e7838, 2026-12-25, with the march as two decks side by side and the slow-ramp bench at a 1 ns maximum step | 44 min 41 s (2,681 s) | 326 CPU-minutes (19,432 s user, 97 s system) | SIGNOFF PASS for signoff/demandrail.toml (30 of 30 rows, 4 of 4 faults) and signoff/column.toml; `make test` passed (43 and 265 checks); spec/values.csv the same as in the run of 81cdd24, row for row |
 
-All miss the 40 minutes aimed at, and single runs exceed 20 minutes: in the run of 81cdd24 the five marches took 22 to 25 minutes each from the start, the retention-current run 17.5 minutes from minute 20, and the five vmax_ramp runs, 5 minutes each, ended the sign-off at minute 40; the planted faults then took 3 minutes, against 8 in the run of 7c1c835, and `make test` 36 s. The whole-macro benches are CPU-bound at about 18 ms a Newton iteration of the macro's 3,000 PSP devices, and their XSPICE controller holds ngspice's trtol at 1; trtol 7 halves a march but stops it at the cold corners (doc/design_notes.md, Simulation time). The open item stands in `signoff/pending` as ci-time. CI is cut at 120 minutes.
+All miss the 40 minutes aimed at. In the run of a1e7838 each half of a march took 13 to 14 minutes of CPU (1,551 to 1,697 s for both halves of a corner, against 22.7 to 25.2 minutes for the whole march in the run of 81cdd24), but 21.8 to 23.4 minutes of wall time, since the ten halves and three access runs shared 8 cores for the first 22 minutes; the retention-current run took 16 minutes from minute 25 and ended the sign-off at minute 41.5, and the planted faults took 2.7 minutes and `make test` 24 s. The machine was busy with 8 or more runs from the start to minute 38, so the wall time follows the CPU time: its 326 CPU-minutes alone fill 8 cores for 40.7 minutes. The whole-macro benches are CPU-bound at about 18 ms a Newton iteration of the macro's 3,000 PSP devices, and their XSPICE controller holds ngspice's trtol at 1; trtol 7 halves a march but stops it at the cold corners, and a looser charge tolerance (chgtol) moves the access time at ss_cold and stops a read there (doc/design_notes.md, Simulation time). The open item stands in `signoff/pending` as ci-time. CI is cut at 120 minutes.

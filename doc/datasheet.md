@@ -12,7 +12,7 @@ Every figure on this page names its source:
 | schematic | a run of the block's hand-written netlist |
 | model | the timed model's tables, written by `scripts/model_bench.py` from block runs at each corner (the read path runs on the extracted column) |
 
-The figures on this page come from the CI run of commit 81cdd24 on 2026-12-25: `.ci/run` on a clean clone, on 8 cores, with `signoff run signoff/demandrail.toml` for the macro and `signoff run signoff/column.toml` for the drawn column, which ended SIGNOFF PASS for both configurations. The source of each figure is given beside it.
+The figures on this page come from the CI run of commit 81cdd24 on 2026-12-25: `.ci/run` on a clean clone, on 8 cores, with `signoff run signoff/demandrail.toml` for the macro and `signoff run signoff/column.toml` for the drawn column, which ended SIGNOFF PASS for both configurations; the CI run of a1e7838, with the march in two halves, gave the same figure for every row. The source of each figure is given beside it.
 
 ## Operating conditions
 
