@@ -117,9 +117,11 @@ Splitting the march into four parts side by side, each starting from reset with 
 | itl4 25 in place of 10 | 3,022 (703) | 11,836 | 301 s | the same steps: no rejection comes from Newton's limit |
 | controller output edges of 200 ps in place of 50 ps | 2,923 (649) | 11,457 | 295 s | 3% fewer, not kept |
 | PSP103 compiled from the kit's Verilog-A with OpenVAF for x86-64-v3 (first 150 ns) | 1,028 | 3,854 | load 82.6 s against 88.0 s | 6% less device time, not worth a model build of the project's own |
+| maximum step 0.5 ns in place of 1 ns | 3,255 (708) | 12,289 | 263 s | 4% more iterations |
+| maximum step 2 ns | 2,935 (704) | 11,649 | 250 s | 2% fewer: the rejections do not come from steps that grew in quiet spans |
 | chgtol 1e-13 with the inputs at the CLK fall | 1,346 (167) | 6,467 | 188 s | 45% fewer iterations, but see below |
 
-chgtol sets the floor of the charge tolerance in ngspice's truncation-error test, and most of the macro's device charges are below its default of 1e-14 C, so it limits the step more than trtol does. It is an accuracy setting, and the access bench judged it (CI run folders' decks by hand, reltol 1e-4 as the reference): at tt and VDD 1.1 V the access time was 2.388 ns with reltol 1e-4, 2.396 ns as the decks run (+0.3%), 2.391 ns with chgtol 3e-14 and 2.422 ns with chgtol 1e-13 (+1.4%); at ss_cold and VDD 0.8 V it was 11.406 ns with reltol 1e-4, 11.542 ns as the decks run (+1.2%) and 11.675 ns with chgtol 3e-14 (+2.4%), and with chgtol 1e-13 the run stopped with a time step too small, cause unrecorded, at 152.4 ns, 2.4 ns into the first read, as the outputs of the data flip-flops (DQ) and of the replica's command flip-flop (WEQ), coupled 0.07 to 0.11 V above VDD, fell within one 0.4 ns step. That is the march's stop at trtol 7 once more. The decks keep ngspice's default chgtol.
+chgtol sets the floor of the charge tolerance in ngspice's truncation-error test, and most of the macro's device charges are below its default of 1e-14 C, so it limits the step more than trtol does. It is an accuracy setting, and the access bench judged it (CI run folders' decks by hand, reltol 1e-4 as the reference): at tt and VDD 1.1 V the access time was 2.388 ns with reltol 1e-4, 2.396 ns as the decks run (+0.3%), 2.391 ns with chgtol 3e-14 and 2.422 ns with chgtol 1e-13 (+1.4%); at ss_cold and VDD 0.8 V it was 11.406 ns with reltol 1e-4, 11.542 ns as the decks run (+1.2%) and 11.675 ns with chgtol 3e-14 (+2.4%), and with chgtol 1e-13 the run stopped with a time step too small, cause unrecorded, at 152.4 ns, 2.4 ns into the first read, as the outputs of the data flip-flops (DQ) and of the replica's command flip-flop (WEQ), coupled 0.07 to 0.11 V above VDD, fell within one 0.4 ns step. That is the march's stop at trtol 7 once more. The decks keep ngspice's default chgtol. The startup deck, the next largest, was tried with a 2 ns maximum step in place of 0.7 ns (hand runs of the CI run folders' decks of a1e7838): it stopped with a time step too small at ss_cold (1.2347 us) and ff_hot (1.2380 us), as VMAX takes the well after VDD, and at sf_cold (45.3 ns), so it keeps 0.7 ns.
 
 Setting ngspice's trtol back to 7 (`xtrtol`) was tried again and refused: the access time moved by 4.4%. XSPICE therefore still holds trtol at 1, which is most of the rejected points.
 
