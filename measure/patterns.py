@@ -215,5 +215,5 @@ def rise_ns(cycle):
     return (cycle + 0.5) * PERIOD_NS
 
 
-PATTERNS = {"march_first": march_first, "march_second": march_second, "access": access, "wake": wake, "iret": retention, "power": power,
-            "startup": startup}
+PATTERNS = {"march_first": march_first, "march_second": march_second, "access": access, "wake": wake,
+            "iret": retention, "power": power, "startup": startup}

@@ -127,7 +127,8 @@ def flat_nodes(lines, flat):
 
 
 def compose(deck, folder, header, netlist, title, tail=()):
-    """A run deck: signoff's header and cells, the deck with its includes read in, then the tail lines, which win as the last."""
+    """A run deck: signoff's header and cells, the deck with its includes read in,
+    then the tail lines, which win as the last."""
     netlist_text = pathlib.Path(netlist).read_text()
     lines = inline(deck, defined_cells(netlist_text), ROOT)
     lines = link_cosim(flat_nodes(lines, flat_cells(netlist_text)), folder)
