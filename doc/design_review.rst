@@ -91,7 +91,7 @@ The plan of demandrail-sram was reviewed before design work by reviewers who had
      - CI time. About 24 s a whole-macro cycle plus a 177 s operating point put the march at 48 to 79 minutes a corner and CI at 80 minutes, against a 40-minute bar.
      - misses the CI target
      - Benches start from the defined state without an operating point, integrate with trap at xmu 0.4 and factor with KLU, the model bench runs three decks at once, the march runs as two decks side by side with every cell checked where they meet, and the small benches and the retention settling were shortened (doc/design_notes.md, Simulation time).
-     - Missed. The CI runs in README.md: 42 min 26 s and about 308 CPU-minutes (e0afcef), then 76 min 46 s and 479 CPU-minutes with the timed model, the controller's benches and flow added (915df36, with hand runs beside it), 59 min 22 s and 387 CPU-minutes (7c1c835), 44 min 12 s and 324 CPU-minutes with KLU and the model bench's runs side by side (81cdd24), and 44 min 41 s and 326 CPU-minutes with the march as two decks side by side (a1e7838), against the 40-minute bar. The whole march took up to 25 minutes against the 20-minute bar for one run; each half now takes 13 to 14 minutes of CPU, but up to 23.4 minutes of wall time while 13 runs share the 8 cores. It stands in ``signoff/pending`` as ci-time.
+     - Missed. The CI runs in README.md: 42 min 26 s and about 308 CPU-minutes (e0afcef), then 76 min 46 s and 479 CPU-minutes with the timed model, the controller's benches and flow added (915df36, with hand runs beside it), 59 min 22 s and 387 CPU-minutes (7c1c835), 44 min 12 s and 324 CPU-minutes with KLU and the model bench's runs side by side (81cdd24), and with the march as two decks side by side 44 min 41 s and 326 CPU-minutes (a1e7838), then 40 min 13 s and 292 CPU-minutes for the same runs (842f0ab), against the 40-minute bar. The whole march took up to 25 minutes against the 20-minute bar for one run; each half now takes 10.9 to 14 minutes of CPU, but up to 20.2 minutes (842f0ab) and 23.4 minutes (a1e7838) of wall time while 14 runs share the 8 cores. It stands in ``signoff/pending`` as ci-time.
    * - L4
      - Wordlines rise to 0.32 to 0.38 V while VDD ramps after VMAX, and the startup run stops with a time step too small at ss_cold and ff_hot.
      - fails in a chip

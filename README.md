@@ -32,7 +32,7 @@ A read therefore sees a cell at the higher rail with a weaker access device, and
 
 ## Results
 
-Bit 0 of the macro is the drawn and extracted column (capacitance only); the other fifteen bits, the row decoder, replica column and selector are schematic, so every whole-macro figure below (march, access, wake, iret, power, startup, and the model bench's whole-macro run) comes from a run with the extracted column in bit 0, and the cell-margin, read-mismatch and block figures from the schematic. The figures come from the CI run of `.ci/run` on a clean clone of commit 81cdd24 on 2026-12-25 (8 cores), at the corner named; it ended SIGNOFF PASS for both configurations. The CI run of a1e7838, with the march in two halves, gave the same figure for every row. The margin rows are mean minus 3 sigma over 40 fixed-seed samples. [doc/datasheet.md](doc/datasheet.md) has the same figures for a chip team, with the timing diagrams and curves.
+Bit 0 of the macro is the drawn and extracted column (capacitance only); the other fifteen bits, the row decoder, replica column and selector are schematic, so every whole-macro figure below (march, access, wake, iret, power, startup, and the model bench's whole-macro run) comes from a run with the extracted column in bit 0, and the cell-margin, read-mismatch and block figures from the schematic. The figures come from the CI run of `.ci/run` on a clean clone of commit 81cdd24 on 2026-12-25 (8 cores), at the corner named; it ended SIGNOFF PASS for both configurations. The CI runs of a1e7838, 842f0ab and 5f85435, with the march in two halves, gave the same figure for every row. The margin rows are mean minus 3 sigma over 40 fixed-seed samples. [doc/datasheet.md](doc/datasheet.md) has the same figures for a chip team, with the timing diagrams and curves.
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
@@ -216,5 +216,7 @@ If your monitor cannot warn ahead of a VMAX fall, hold CE low for 4 cycles befor
 | commit 7c1c835, 2026-12-25, the same with the startup deck's 0.7 ns maximum step | 59 min 22 s (3,562 s) | 387 CPU-minutes (23,128 s user, 111 s system) | SIGNOFF PASS for signoff/demandrail.toml and signoff/column.toml; every planted fault caught; `make test` passed |
 | commit 81cdd24, 2026-12-25, with KLU in every deck, the model bench three runs at once, the selector's retention bench and its decks at trtol 1 | 44 min 12 s (2,652 s) | 324 CPU-minutes (19,314 s user, 101 s system) | SIGNOFF PASS for signoff/demandrail.toml (30 of 30 rows, 4 of 4 faults) and signoff/column.toml; `make test` passed |
 | commit a1e7838, 2026-12-25, with the march as two decks side by side and the slow-ramp bench at a 1 ns maximum step | 44 min 41 s (2,681 s) | 326 CPU-minutes (19,432 s user, 97 s system) | SIGNOFF PASS for signoff/demandrail.toml (30 of 30 rows, 4 of 4 faults) and signoff/column.toml; `make test` passed (43 and 265 checks); spec/values.csv the same as in the run of 81cdd24, row for row |
+| commit 842f0ab, 2026-12-25, the same code as a1e7838 but for a refactor of the march bench's hand-over step | 40 min 13 s (2,413 s) | 292 CPU-minutes (17,462 s user, 86 s system) | SIGNOFF PASS for both configurations (30 of 30 rows, 4 of 4 faults); `make test` passed; spec/values.csv the same as in the run of 81cdd24 |
+| commit 5f85435, 2026-12-25, the same with nine sign-off jobs in place of eight (not kept) | 42 min 28 s (2,548 s) | 300 CPU-minutes (17,924 s user, 87 s system) | SIGNOFF PASS for both configurations (30 of 30 rows, 4 of 4 faults); `make test` passed; spec/values.csv the same as in the run of 81cdd24 |
 
-All miss the 40 minutes aimed at. In the run of a1e7838 each half of a march took 13 to 14 minutes of CPU (1,551 to 1,697 s for both halves of a corner, against 22.7 to 25.2 minutes for the whole march in the run of 81cdd24), but 21.8 to 23.4 minutes of wall time, since the ten halves and three access runs shared 8 cores for the first 22 minutes; the retention-current run took 16 minutes from minute 25 and ended the sign-off at minute 41.5, and the planted faults took 2.7 minutes and `make test` 24 s. The machine was busy with 8 or more runs from the start to minute 38, so the wall time follows the CPU time: its 326 CPU-minutes alone fill 8 cores for 40.7 minutes. The whole-macro benches are CPU-bound at about 18 ms a Newton iteration of the macro's 3,000 PSP devices, and their XSPICE controller holds ngspice's trtol at 1; trtol 7 halves a march but stops it at the cold corners, and a looser charge tolerance (chgtol) moves the access time at ss_cold and stops a read there (doc/design_notes.md, Simulation time). The open item stands in `signoff/pending` as ci-time. CI is cut at 120 minutes.
+All miss the 40 minutes aimed at; the run of 842f0ab came within 13 s. The same runs took 326 CPU-minutes in the run of a1e7838 and 292 in the run of 842f0ab, so the machine's speed moves the wall time by about 4 minutes from one run to the next. In the run of 842f0ab each half of a march took 10.9 to 12.1 minutes of CPU (1,307 to 1,456 s for both halves of a corner, against 22.7 to 25.2 minutes for the whole march in the run of 81cdd24) and 17.9 to 20.2 minutes of wall time, since the ten halves and three access runs shared 8 cores for the first 20 minutes; the retention-current run took 15.5 minutes from minute 21.7 and ended the sign-off alone at minute 37.2, and the planted faults took 2.5 minutes and `make test` 25 s. The machine was busy with 8 or more runs from the start to minute 35, so the wall time follows the CPU time. Nine sign-off jobs in place of eight (run of 5f85435) slowed the marches to 22.1 minutes and started the retention-current run at minute 22.6, so CI keeps one job a core. The whole-macro benches are CPU-bound at about 18 ms a Newton iteration of the macro's 3,000 PSP devices, and their XSPICE controller holds ngspice's trtol at 1; trtol 7 halves a march but stops it at the cold corners, and a looser charge tolerance (chgtol) moves the access time at ss_cold and stops a read there (doc/design_notes.md, Simulation time). The open item stands in `signoff/pending` as ci-time. CI is cut at 120 minutes.

@@ -106,7 +106,7 @@ The steps below were each measured with ngspice's `rusage all` (or `/usr/bin/tim
 
 Splitting the march into four parts side by side, each starting from reset with the array set to what the parts before it wrote, was built and dropped: the writes of each part were then read only through the next part's initial values, so a failed write went unseen. Closing each part with a read of all sixteen words keeps every write checked but makes the longest part 38 cycles against 70, and the whole march 114 cycles, which costs more CPU than it saves in wall time.
 
-**March in two parts.** The march was one run of 70 cycles, 22 to 25 minutes in the CI run of 81cdd24 against the 20-minute bar for one run. It now runs as two decks side by side (`scripts/march_bench.py`, bench march): benches/march_first.sp writes the checkerboard into every word and reads and inverts words 0 to 7 (38 cycles with a closing idle cycle), and benches/march_second.sp starts from reset and wake with the array holding what the first part wrote (benches/state_march_second.inc) and reads and inverts words 8 to 15, then reads every word (38 cycles). Every read and write of the march stays, in the same order within each part. The four-part split above failed because a write was only seen through the next part's initial values; here the first part measures every cell's Q and QB at its end (benches/march_handover.inc), and a cell that does not hold the word written, or whose two sides are less than half of VDD apart, counts as a wrong bit. What the split gives up is the step from the write of word 7 to the read of word 8 with no reset between; the same change of all four address bits right after a write stays in the second part, from the write of word 15 to the read of word 0. The second part's reset and wake add 5 idle cycles, at about a third of an access cycle's CPU each. With the first version of the hand-over measurement, `signoff sim ... march --corner tt` ran both parts to their end in 15.3 minutes each beside three vmax_ramp runs, with 0 wrong bits in 128 and 384 bits read, but stopped at the hand-over: the deck saved only CLK and Q, so the measurements found no cell node. Fix: the include saves each cell node, and the first part writes its waveforms without `linearize`, since ngspice measures again on the current plot at the end and a linearized plot holds no cell node. The rerun at tt gave 0 wrong bits of 512 read and 0 of 256 cells wrong at the hand-over, each part 15.8 minutes with nothing else running (1,890 s of CPU for the two). In the CI run of a1e7838 both halves gave 0 wrong bits, and 0 cells wrong at the hand-over, at all five corners. Each half took 776 to 849 s of CPU but 21.8 to 23.4 minutes of wall time, since the ten halves and three access runs shared the 8 cores for the first 22 minutes. The whole run took 44 min 41 s and 326 CPU-minutes against 44 min 12 s and 324 for 81cdd24: the halves' 3.6% more time points and the slow-ramp bench's 1 ns step (19.5 against 25.2 minutes of wall time for its five runs) about cancel, and the retention-current run, which now started at minute 25 rather than 20 behind the slowed access runs, ended the sign-off at minute 41.5. Since the machine is busy with 8 or more runs from the start, only less CPU shortens CI, and a split adds runs without taking CPU away.
+**March in two parts.** The march was one run of 70 cycles, 22 to 25 minutes in the CI run of 81cdd24 against the 20-minute bar for one run. It now runs as two decks side by side (`scripts/march_bench.py`, bench march): benches/march_first.sp writes the checkerboard into every word and reads and inverts words 0 to 7 (38 cycles with a closing idle cycle), and benches/march_second.sp starts from reset and wake with the array holding what the first part wrote (benches/state_march_second.inc) and reads and inverts words 8 to 15, then reads every word (38 cycles). Every read and write of the march stays, in the same order within each part. The four-part split above failed because a write was only seen through the next part's initial values; here the first part measures every cell's Q and QB at its end (benches/march_handover.inc), and a cell that does not hold the word written, or whose two sides are less than half of VDD apart, counts as a wrong bit. What the split gives up is the step from the write of word 7 to the read of word 8 with no reset between; the same change of all four address bits right after a write stays in the second part, from the write of word 15 to the read of word 0. The second part's reset and wake add 5 idle cycles, at about a third of an access cycle's CPU each. With the first version of the hand-over measurement, `signoff sim ... march --corner tt` ran both parts to their end in 15.3 minutes each beside three vmax_ramp runs, with 0 wrong bits in 128 and 384 bits read, but stopped at the hand-over: the deck saved only CLK and Q, so the measurements found no cell node. Fix: the include saves each cell node, and the first part writes its waveforms without `linearize`, since ngspice measures again on the current plot at the end and a linearized plot holds no cell node. The rerun at tt gave 0 wrong bits of 512 read and 0 of 256 cells wrong at the hand-over, each part 15.8 minutes with nothing else running (1,890 s of CPU for the two). In the CI run of a1e7838 both halves gave 0 wrong bits, and 0 cells wrong at the hand-over, at all five corners. Each half took 776 to 849 s of CPU but 21.8 to 23.4 minutes of wall time, since the ten halves and three access runs shared the 8 cores for the first 22 minutes. The whole run took 44 min 41 s and 326 CPU-minutes against 44 min 12 s and 324 for 81cdd24: the halves' 3.6% more time points and the slow-ramp bench's 1 ns step (19.5 against 25.2 minutes of wall time for its five runs) about cancel, and the retention-current run, which now started at minute 25 rather than 20 behind the slowed access runs, ended the sign-off at minute 41.5. Since the machine is busy with 8 or more runs from the start, only less CPU shortens CI, and a split adds runs without taking CPU away. The CI run of 842f0ab, the same runs, took 40 min 13 s and 292 CPU-minutes: each half 653 to 728 s of CPU and 17.9 to 20.2 minutes of wall time, and the retention-current run, from minute 21.7 to 37.2, again ended the sign-off alone, so the machine's speed alone moved CI by 4.5 minutes between the two runs. Nine sign-off jobs in place of eight, so that four in place of three would serve the queue behind the marches (CI run of 5f85435), finished the access runs 2 minutes sooner but slowed the marches to 22.1 minutes, so the read-mismatch runs behind them ended later and the retention-current run started at minute 22.6 and ended the sign-off alone at 39.4: 42 min 28 s and 300 CPU-minutes. CI keeps one job a core.
 
 **Cuts tried on the march and not kept.** Each was run on the first 300 ns of the march at tt (the CI run folder's deck by hand with `rusage all`, two to six runs side by side). The time points are set by the truncation error: in a write cycle about 60 points fall in the nanosecond after the CLK rise, 56 after the CLK fall and 34 where the inputs move, and a reset cycle with only the clock moving takes about 60 in all.
 
