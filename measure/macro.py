@@ -108,8 +108,7 @@ def data_arrival(waves, cycle, previous, expect, supply, check_bits=True):
 
 
 def access(folder, supply):
-    names = ["clk"] + [f"q{bit}" for bit in range(patterns.BITS)]
-    waves = load(folder / "access.dat", names)
+    waves = q_waves(folder, "access")
     reads = patterns.access().reads()
     errors, _ = read_errors(waves, patterns.access(), supply)
     if errors:

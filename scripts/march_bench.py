@@ -2,7 +2,6 @@
 """March bench: the whole macro's checkerboard march as two decks side by side, and its wrong bits."""
 import concurrent.futures
 import pathlib
-import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -19,7 +18,6 @@ PARTS = (
 )
 # the part whose deck measures every cell at its end
 HANDOVER_PART = "march_first"
-Q_NAMES = ["clk"] + [f"q{bit}" for bit in range(patterns.BITS)]
 # a cell counts as holding its value when Q and QB are this share of VDD apart
 HOLD_SHARE = 0.5
 
@@ -51,7 +49,7 @@ def handover_errors(values, contents, supply):
 def part_errors(folder, pattern, supply):
     """Wrong bits of every read in one part's waveforms."""
     try:
-        waves = macro.load(folder / "march.dat", Q_NAMES)
+        waves = macro.q_waves(folder, "march")
     except macro.MeasureError as error:
         raise BenchError(f"{pattern.name}: {error}") from None
     return macro.read_errors(waves, pattern, supply)
@@ -69,11 +67,6 @@ def environment():
     return (spice_deck.signoff_setting("SIGNOFF_VDD", float), *spice_deck.signoff_paths())
 
 
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return children.ru_utime + children.ru_stime
-
-
 def bench():
     supply, header, netlist, folder = environment()
     say(f"VDD {supply:g} V; {len(PARTS)} decks side by side, one thread each")
@@ -81,7 +74,7 @@ def bench():
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as pool:
         runs = [pool.submit(run_part, deck, pattern, folder / pattern.name, header, netlist) for deck, pattern in parts]
         results = [run.result() for run in runs]
-    say(f"both parts ran, CPU time {cpu_seconds():.0f} s")
+    say(f"both parts ran, CPU time {spice_deck.cpu_seconds():.0f} s")
     errors = 0
     for (deck, pattern), values in zip(parts, results):
         wrong, bits = part_errors(folder / pattern.name, pattern, supply)

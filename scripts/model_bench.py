@@ -4,7 +4,6 @@ import concurrent.futures
 import math
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
@@ -234,16 +233,13 @@ def table_text(corner, vmax, vret, tacc, twake, iret):
 # whole macro and model
 # ----------------------------------------------------------------------
 
-Q_NAMES = ["clk"] + [f"q{bit}" for bit in range(patterns.BITS)]
-
-
 def transistor_access(folder, header, netlist, point):
     """The access deck with the extracted column in bit 0: its wrong reads, and its access time by the
     access bench's own measurement (None when a read was wrong)."""
     simulate(compose(ACCESS_DECK, folder, header, netlist, point), folder, [])
     try:
         # a missing or unreadable waveform is a failed run
-        waves = macro.load(folder / "access.dat", Q_NAMES)
+        waves = macro.q_waves(folder, "access")
         wrong = wrong_reads(waves, patterns.access(), point["vdd"])
         if wrong:
             return wrong, None
@@ -335,11 +331,6 @@ def run_folder(folder, name):
     return path
 
 
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def in_order(futures):
     """Results of a list of runs, in the order they were given."""
     return [future.result() for future in futures]
@@ -369,7 +360,7 @@ def bench():
             tacc.append(access)
             result = f"{errors} wrong reads" if errors else f"{access:.4f} ns"
             say(f"read path at {grid['vdd']:g} V, {grid['temp']:g} C: {result}")
-        say(f"read path done, CPU time {cpu_seconds():.0f} s")
+        say(f"read path done, CPU time {spice_deck.cpu_seconds():.0f} s")
 
         # wake-up and retention current, only for tables that can be written
         tables = None
@@ -385,13 +376,13 @@ def bench():
                 twake.append(settle + tacc[index])
                 say(f"wake-up at {grid['vdd']:g} V, {grid['temp']:g} C: VCS in {settle:.4f} ns, "
                     f"first read done {twake[-1]:.4f} ns after RET falls")
-            say(f"wake-up done, CPU time {cpu_seconds():.0f} s")
+            say(f"wake-up done, CPU time {spice_deck.cpu_seconds():.0f} s")
 
             iret = []
             for grid, current in zip(points, in_order(leaks)):
                 iret.append(current * 1e6)
                 say(f"retention current at {grid['vdd']:g} V, {grid['temp']:g} C: {iret[-1]:.5g} uA")
-            say(f"retention current done, CPU time {cpu_seconds():.0f} s")
+            say(f"retention current done, CPU time {spice_deck.cpu_seconds():.0f} s")
 
             tables = folder / f"dr_macro_{corner}.tab"
             tables.write_text(table_text(corner, point["vmax"], point["vret"], tacc, twake, iret))
@@ -406,7 +397,7 @@ def bench():
     else:
         say(f"whole macro: {transistor:.4f} ns")
         figures["tacc_transistor_ns"] = transistor
-    say(f"whole macro done, CPU time {cpu_seconds():.0f} s")
+    say(f"whole macro done, CPU time {spice_deck.cpu_seconds():.0f} s")
     figures["read_errors"] = grid_errors + macro_errors
 
     # model
@@ -417,7 +408,7 @@ def bench():
         figures["tacc_error_pct"] = error_pct(model, transistor)
     else:
         say("no model comparison: a read was wrong")
-    say(f"bench done, CPU time {cpu_seconds():.0f} s")
+    say(f"bench done, CPU time {spice_deck.cpu_seconds():.0f} s")
     return figures
 
 

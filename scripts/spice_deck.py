@@ -4,6 +4,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -136,6 +137,12 @@ def compose(deck, folder, header, netlist, title, tail=()):
     path = folder / f"{pathlib.Path(deck).stem}.sp"
     path.write_text("\n".join(text))
     return path
+
+
+def cpu_seconds():
+    """CPU time of this process and of the runs it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def spice_faults(text):
