@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of demandrail-sram was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by reading, with no simulation, and reported only faults that they could show. A second review of the plan added cases C1 to C3, and a review of the first landed macro, read against its sign-off run, added cases L1 to L6. Each case below is kept with the fix taken and the test or run that covers it. "Not run yet" names the row of ``signoff/pending`` that stands for it.
+The plan of demandrail-sram was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases through it by reading, with no simulation, and reported only faults that they could show. A second review of the plan added cases C1 to C3, and a review of the first landed macro, read against its sign-off run, added cases L1 to L6, and a check of README.md against runs of the selector bench added L7. Each case below is kept with the fix taken and the test or run that covers it. "Not run yet" names the row of ``signoff/pending`` that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,8 @@ The plan of demandrail-sram was reviewed before design work by reviewers who had
      - wrong measurement of a stretch row
      - None needed: with the bitlines at VSS the hold margin is the same 182.3 mV at fs_hot, since the access device is off at WL = 0 either way.
      - Row hold_margin as it stands.
+   * - L7
+     - README.md took VMAXOK's take point from the first selector and gave the VMAX-removal rows no ramp; a 20 ns removal misses both at fs_hot.
+     - wrong statement
+     - README.md narrowed; no requirement sets a removal rate.
+     - Bench vsel, 1 us removal.

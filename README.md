@@ -60,8 +60,8 @@ The project's own rows:
 |---|---|---|---|---|
 | controller_pins: controller through its cosim bridges and output cells | 0 checks | 0 | all corners | met |
 | selector_overlap_vdd_first, selector_overlap_vmax_first | 0 ps | 0 ps | all corners | met |
-| selector_vmax_removal_well: p+ rail above the well as VMAX goes with VDD up | 300 mV | 94.2 mV | ff_hot | met |
-| selector_vmax_removal_current: into the VMAX pin as VMAX goes | 8 uA | 1.38 uA | sf_cold | met |
+| selector_vmax_removal_well: p+ rail above the well as VMAX goes over 1 us with VDD up | 300 mV | 94.2 mV | ff_hot | met |
+| selector_vmax_removal_current: into the VMAX pin as VMAX goes over 1 us | 8 uA | 1.38 uA | sf_cold | met |
 | selector_powerdown_well | 300 mV | 191.8 mV | fs_hot | met |
 | selector_retention_ready: VMAXOK below VDD over one second of retention | 50 mV | 0.012 mV | ff_hot | met |
 | ready_vmax_ramp: accesses with VMAX below 1.14 V on a 10 us ramp | 0 | 0 | all corners | met |
@@ -71,6 +71,8 @@ The project's own rows:
 | model_read_errors: wrong reads in the model bench | 0 | 0 | tt, ss_cold, ff_hot | met |
 | read_snm_nominal, hold_margin_nominal, write_margin_nominal: the typical cell without mismatch, for the datasheet's curves | 100, 60, 120 mV | 293.4, 270.7, 421 mV | tt | met |
 | column_read_write (signoff/column.toml): drawn column, both values in the farthest and nearest cell | 0 | 0 | all corners | met, SIGNOFF PASS |
+
+The two VMAX-removal rows hold for the 1 us removal of bench vsel, and a faster removal fails them: with VMAX removed over 20 ns, a hand run of that bench (`signoff sim signoff/demandrail.toml vsel --corner fs_hot` on a copy, schematic, 2026-12-26) put a p+ rail 394 mV above the well and drew 17.9 uA into the VMAX pin at fs_hot, and 273 mV and 12.4 uA at tt. No requirement sets a VMAX removal rate, so the selector stays as it is; remove VMAX over 1 us or longer.
 
 The planted faults (decoder A3 input, READY slip, reset-less write toggle, sense-amplifier tail in the model bench, and the layout slip in signoff/column.toml) were each caught in that run.
 
@@ -179,7 +181,7 @@ The controller `rtl/dr_ctrl.sv` runs on the chip's logic supply and turns CE, WE
 
 ### Readiness of VMAX
 
-VMAXOK compares VMAX with VDD, so it can tell that VMAX is present but not that it is inside its range: at VDD 1.1 V it rises with VMAX near 0.94 V. The controller therefore also takes VMAX_GOOD from the chip's supply monitor, and leaves RESET only when both are high. Your supply monitor must keep this contract:
+VMAXOK rises only once the selector hands the n-well to VMAX, and its comparator does that only once VMAX passes VDD. VMAXOK therefore shows that VMAX is present and above VDD, but not that VMAX is inside its range: at VDD 1.1 V it is high with VMAX below 1.14 V. The controller also takes VMAX_GOOD from the chip's supply monitor, and leaves RESET only when both are high. Your supply monitor must keep this contract:
 
 | VMAX_GOOD | Condition |
 |---|---|
