@@ -181,7 +181,7 @@ The controller `rtl/dr_ctrl.sv` runs on the chip's logic supply and turns CE, WE
 
 ### Readiness of VMAX
 
-VMAXOK rises only once the selector hands the n-well to VMAX, and its comparator does that only once VMAX passes VDD. VMAXOK therefore shows that VMAX is present and above VDD, but not that VMAX is inside its range: at VDD 1.1 V it is high with VMAX below 1.14 V. The controller also takes VMAX_GOOD from the chip's supply monitor, and leaves RESET only when both are high. Your supply monitor must keep this contract:
+VMAXOK rises only once the selector hands the n-well to VMAX, and its comparator does that only once VMAX passes VDD. VMAXOK therefore shows that VMAX is present and above VDD, but not that VMAX is inside its range: at VDD 1.1 V it is high with VMAX below 1.14 V. In the CI run of 493dd4b on 2026-12-26, bench vsel (schematic, VMAX raised over 1 us) took the well with VMAX 17.8 mV above VDD at tt, 22.6 and 22.7 mV above it at ff_hot and fs_hot (VDD 1.1 V), and 16.0 and 15.2 mV above it at ss_cold and sf_cold (VDD 0.8 V). The controller also takes VMAX_GOOD from the chip's supply monitor, and leaves RESET only when both are high. Your supply monitor must keep this contract:
 
 | VMAX_GOOD | Condition |
 |---|---|
