@@ -72,11 +72,11 @@ The project's own rows:
 | read_snm_nominal, hold_margin_nominal, write_margin_nominal: the typical cell without mismatch, for the datasheet's curves | 100, 60, 120 mV | 293.4, 270.7, 421 mV | tt | met |
 | column_read_write (signoff/column.toml): drawn column, both values in the farthest and nearest cell | 0 | 0 | all corners | met, SIGNOFF PASS |
 
-The two VMAX-removal rows hold for the 1 us removal of bench vsel, and a faster removal fails them: with VMAX removed over 20 ns, a hand run of that bench (`signoff sim signoff/demandrail.toml vsel --corner fs_hot` on a copy, schematic, 2026-12-26) put a p+ rail 394 mV above the well and drew 17.9 uA into the VMAX pin at fs_hot, and 273 mV and 12.4 uA at tt. No requirement sets a VMAX removal rate, so the selector stays as it is; remove VMAX over 1 us or longer.
-
 The planted faults (decoder A3 input, READY slip, reset-less write toggle, sense-amplifier tail in the model bench, and the layout slip in signoff/column.toml) were each caught in that run.
 
 Only SIGNOFF PASS from `signoff` means signed off. That run gave SIGNOFF PASS; `signoff/pending` holds one open item, the CI time below, which no sign-off row judges.
+
+The two VMAX-removal rows hold for the 1 us removal of bench vsel, and a faster removal fails them: with VMAX removed over 20 ns, a hand run of that bench (`signoff sim signoff/demandrail.toml vsel --corner fs_hot` on a copy, schematic, 2026-12-26) put a p+ rail 394 mV above the well and drew 17.9 uA into the VMAX pin at fs_hot, and 273 mV and 12.4 uA at tt. No requirement sets a VMAX removal rate, so the selector stays as it is; remove VMAX over 1 us or longer.
 
 ## The drawn column
 

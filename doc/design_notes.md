@@ -72,6 +72,8 @@ Three ports differ from the architecture's table, and nothing else of its meanin
 
 **Selector's live latch had no static hold in retention.** The live latch was two cross-coupled weak pMOS, and LIVE_B was pulled low only by the set stack, whose last device is off in retention (and during a write). In retention LIVE_B was held low by charge alone, so over a long retention VMAXOK could fall, the controller would enter RESET and drop RET, and the array would leave retention unrequested. benches/vsel_retention.sp now holds the selector one second in retention from the read state and prints how far VMAXOK falls below VDD (row selector_retention_ready, at most 50 mV). With the old latch it gave 828 mV at tt (VMAXOK fell through VDD/2 after 0.57 ms), 777 mV at ss_cold and 800 mV at sf_cold; at ff_hot (0.07 mV) and fs_hot (0.01 mV) the set stack's own leakage held LIVE_B. Attempts: (1) weak nMOS pull-downs on both sides (0.15/1 um), judged at the operating point, which landed on the latch's midpoint at sf_cold and fs_hot and proved nothing; (2) the same pull-downs judged by the one-second run, which held VMAXOK within 0.012 mV at all five corners, but the full latch stalled the startup run at sf_cold at 38.4 ns on VRET alone and stopped it at ss_cold at 519 ns. Fix: one pull-down, on LIVE_B and gated by LIVE, which holds the live state and leaves the reset state to the reset devices as before: VMAXOK within 0.012 mV of VDD at all five corners (hand runs of the run folder's deck; `signoff sim ... vsel_retention --corner tt`). With it the startup, vsel_powerdown and vmax_ramp runs met their rows at all five corners (`signoff sim` at tt, hand runs of decks made from its run folder at the other four), but the selector bench stopped at ss_cold with a time step too small at 5.93 us, as the latch set in its second run (Benches and simulator, the well's take). A first form of the bench, a power-up before the retention, stopped with a time step too small at the unpowered WR buffer as VMAX ramped with 10 ms steps allowed, and an edge one second into the run stopped it the same way, so the bench starts from the operating point in the read state and ends in retention.
 
+**Fast VMAX removal leaves the well behind.** With VMAX removed over 20 ns and VDD up, the well follows VMAX down and the comparator hands it to VALT late, so a p+ rail sat 394 mV above the well and 17.9 uA flowed into the VMAX pin at fs_hot (273 mV and 12.4 uA at tt), against the 300 mV and 8 uA of rows selector_vmax_removal_well and selector_vmax_removal_current (hand runs of a copy of bench vsel, schematic). Their bench removes VMAX over 1 us, where every corner meets both. Fix: none in the circuit, since no requirement sets a removal rate; README.md asks you to remove VMAX over 1 us or longer.
+
 ## Controller
 
 **Access granted without its write as VMAX went.** The controller's logic bench counted 3 failures when VMAX_GOOD fell with writes under way. At the third CLK rise after the fall RDY was still high, so ENA granted a write, but the write toggle looked at the synchronised VMAX flag, which had fallen one edge earlier, so WR stayed low and the word kept its old value. The controller's first bench checked when RDY fell but not what it granted meanwhile. Fix: the flag gates RDY itself, so RDY falls at the second CLK rise after VMAX_GOOD falls, and the write toggle looks at RDY alone. The logic bench then counts 0 failures with the test tables, the planted READY slip still gives 295, and dr_ctrl_tb and ctrl_io at tt pass with their windows one cycle earlier.
